@@ -6,13 +6,14 @@ wavid sense amplifier offset by trim search
 vsupply vvdd 0 {vdd}
 
 * bitlines
-* 10 kohm settles each 25 fF bitline before sae and leaves it nearly floating during the decision
+* 100 kohm leaves each bitline floating during the decision, so kickback acts as on the array
+* 9 fF of cells and wire, to which the sense input, its lift capacitor and the precharge drains add about 13 fF
 vbitline_a source_a 0 pwl(0 {vcm+dvin/2} 12n {vcm+dvin/2} 12.2n {vcm+dvnext/2})
 vbitline_b source_b 0 pwl(0 {vcm-dvin/2} 12n {vcm-dvin/2} 12.2n {vcm-dvnext/2})
-rbitline_a source_a rbl_a 10k
-rbitline_b source_b rbl_b 10k
-cbitline_a rbl_a 0 25f
-cbitline_b rbl_b 0 25f
+rbitline_a source_a rbl_a 100k
+rbitline_b source_b rbl_b 100k
+cbitline_a rbl_a 0 9f
+cbitline_b rbl_b 0 9f
 
 * enable
 vprecharge pch_source 0 {vdd}
