@@ -5,7 +5,7 @@ import sys
 
 from readout import BenchDataError, logic_level, main, read_table, run_file
 
-COLUMNS = ("pass", "row", "bit_level", "rbl_a", "rbl_b", "vvdd")
+COLUMNS = ("pass", "row", "bit_level", "rbl_a", "rbl_b", "vvdd", "sense_ns")
 ROWS = 16
 
 
@@ -46,6 +46,9 @@ def figures(rows):
     ones = sum(bit == 1 for bit in enrolment_bits) / ROWS
     differential = math.sqrt(sum((row["rbl_a"] - row["rbl_b"]) ** 2 for row in point) / ROWS)
     drop = mean_drop(point)
+    if any(row["sense_ns"] <= 0 for row in point):
+        raise BenchDataError("sae ahead of the clock edge")
+    sense = sum(row["sense_ns"] for row in point) / ROWS
     enrolment_drop = mean_drop(enrolment)
     if enrolment_drop <= 0:
         raise BenchDataError("no bitline drop at enrolment")
@@ -54,6 +57,7 @@ def figures(rows):
         "ones": ones,
         "dv_mv": 1000 * differential,
         "drop_v": drop,
+        "sense_ns": sense,
         "drop_ratio": drop / enrolment_drop,
         "unresolved_bits": unresolved,
         "row_correlation": row_correlation(enrolment_bits),

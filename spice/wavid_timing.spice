@@ -37,22 +37,25 @@ xrd_n rd_phase rd_phase_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 
 * reference mirror
 * the bias block sinks iref_timing, so this diode's current leaves the block through the pin
-* long mirror devices for matching at about 2 uA
-xmirror iref_timing iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror devices long and narrow so that they run in strong inversion at 1 to 2 uA: at w=2 l=1 their
+* threshold mismatch alone moved the sense delay by about 10 % from die to die
+xmirror iref_timing iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sense delay ramp
 * the ramp node charges only while rd_phase is high and rests at vss through the low half
-xcharge1 feed1 iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.33 times the mirror diode for a mean drop near 0.3 V at ss, 1.62 V, 0 C over the mismatch draws
+xcharge1 feed1 iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=1.33 l=4 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 xswitch1 ramp1 rd_phase_n feed1 vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear1 ramp1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sets the sense delay with the mirror current and the detector threshold
-xramp1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
+xramp1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
 * sense delay detector
-* a starved load makes the threshold a gate-source voltage rather than a share of vvdd
-xload1 detect1 iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* longer than minimum for a better-matched threshold
-xdetect1 detect1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* an inverter threshold, because a starved nfet's gate-source voltage follows the process and gave 1.4 times
+* the drop at ss that it gave at ff. the pfet has about ten times the nfet's strength, so the threshold falls
+* a little at ss, and the long nfet limits the crossbar current while the ramp passes the threshold
+xload1 detect1 ramp1 vvdd vvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.42 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdetect1 detect1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrelease1 detect1 clkbuf vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * positive feedback snaps detect1 once sae starts, and holds sae until clk falls
 xhold1 detect1 sae_int hold1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,15 +71,15 @@ xsae_p sae_in sae_n vvdd vvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xsae_nn sae_in sae_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * word line close ramp
-xcharge2 feed2 iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcharge2 feed2 iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswitch2 ramp2 sae_n feed2 vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear2 ramp2 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about a ninth of the sense ramp, so rd_phase closes about 2 ns after sae at typical
+* rd_phase closes 1 to 5 ns after sae over the corners
 xramp2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
 * word line close detector
-* same threshold as the sense detector
-xload2 late_n iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a starved threshold is enough here, since it only has to close the word line a few ns after sae
+xload2 late_n iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdetect2 late_n ramp2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrelease2 late_n clkbuf vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold2 late_n late hold2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

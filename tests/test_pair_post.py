@@ -12,7 +12,7 @@ CASES = pathlib.Path(__file__).parent / "cases"
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "benches" / "pair_post.py"
 
 
-def make_rows(point_bits, enrolment_bits, point_drop=0.4, enrolment_drop=0.5, differential=0.05):
+def make_rows(point_bits, enrolment_bits, point_drop=0.4, enrolment_drop=0.5, differential=0.05, sense=12.0):
     rows = []
     for index, bits, drop in ((0, point_bits, point_drop), (1, enrolment_bits, enrolment_drop)):
         for row, bit in enumerate(bits):
@@ -20,7 +20,8 @@ def make_rows(point_bits, enrolment_bits, point_drop=0.4, enrolment_drop=0.5, di
             middle = 1.8 - drop
             sign = 1 if row % 2 else -1
             rows.append(dict(pass_=index, row=row, bit_level=level,
-                             rbl_a=middle + sign * differential / 2, rbl_b=middle - sign * differential / 2, vvdd=1.8))
+                             rbl_a=middle + sign * differential / 2, rbl_b=middle - sign * differential / 2, vvdd=1.8,
+                             sense_ns=sense + (index * 5.0)))
     for row in rows:
         row["pass"] = row.pop("pass_")
     return rows
@@ -39,6 +40,7 @@ def test_known_answer():
     assert result["dv_mv"] == pytest.approx(50.0)
     assert result["drop_v"] == pytest.approx(0.4)
     assert result["drop_ratio"] == pytest.approx(0.8)
+    assert result["sense_ns"] == pytest.approx(12.0)
 
 
 def test_ratio_is_point_over_enrolment():
@@ -75,15 +77,17 @@ def test_script_fails_without_its_table(tmp_path):
 
 
 def test_script_prints_figures(tmp_path):
-    lines = ["pass row bit_level rbl_a rbl_b vvdd"]
+    lines = ["pass row bit_level rbl_a rbl_b vvdd sense_ns"]
     for row in make_rows(ENROLMENT, ENROLMENT):
-        lines.append(f"{row['pass']} {row['row']} {row['bit_level']} {row['rbl_a']} {row['rbl_b']} {row['vvdd']}")
+        lines.append(f"{row['pass']} {row['row']} {row['bit_level']} {row['rbl_a']} {row['rbl_b']} {row['vvdd']} "
+                     f"{row['sense_ns']}")
     (tmp_path / "pair_rows.txt").write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
     assert result.returncode == 0
     assert "ber = 0\n" in result.stdout
     assert "ones = 0.625\n" in result.stdout
+    assert "sense_ns = 12\n" in result.stdout
 
 
 def test_row_correlation_known_answers():
@@ -101,3 +105,18 @@ def test_vvdd_drop_uses_each_row_supply():
             row["bit_level"] = min(row["bit_level"], 1.7)
     result = pair_post.figures(rows)
     assert result["drop_v"] == pytest.approx(0.3)
+
+
+def test_sense_is_the_point_mean():
+    rows = make_rows(ENROLMENT, ENROLMENT)
+    for row in rows:
+        if row["pass"] == 0:
+            row["sense_ns"] = 10.0 if row["row"] < 8 else 20.0
+    assert pair_post.figures(rows)["sense_ns"] == pytest.approx(15.0)
+
+
+def test_sense_ahead_of_the_clock_fails():
+    rows = make_rows(ENROLMENT, ENROLMENT)
+    rows[3]["sense_ns"] = -2.0
+    with pytest.raises(BenchDataError):
+        pair_post.figures(rows)

@@ -27,7 +27,9 @@ meas tran itiming avg i(vtiming_meter) from=80n to=100n
 meas tran vrwl_v find v(vrwl) at=100n
 let iread_na = -iread*1e9
 let itiming_na = itiming*1e9
+let ln_iread = ln(iread_na)
 echo "iread_na = $&iread_na"
+echo "ln_iread = $&ln_iread"
 echo "vrwl_v = $&vrwl_v"
 echo "itiming_na = $&itiming_na"
 .endc
