@@ -59,15 +59,56 @@ rwdata13 wdata_s13 wdata13 1k
 rwdata14 wdata_s14 wdata14 1k
 rwdata15 wdata_s15 wdata15 1k
 
-* gear with klu, because trapezoidal steps ring on the sense and word-line edges. Steps of up to
-* 2 ns and reltol=3e-3 keep the run inside its time budget. They are enough here because the test
-* patterns give full-swing differentials and the key is checked only for resolved levels and
-* against its own vote; the pair bench, which judges the bits themselves, steps at 0.5 ns
-.option method=gear klu reltol=3e-3
+* breakpoint sources for the fine steps
+* ngspice cuts the step to a tenth of the corner spacing after every breakpoint, so corners 0.9 ns
+* apart hold the steps at about 0.45 ns. Each pulse puts four corners a cycle; together they run
+* from the clock rise past the latest sae and latch (sae comes about 13.4 ns after the rise at tt
+* on the nominal die), and again over the clock fall that ends a write. At ss, where sae comes up
+* to about 40 ns after the rise, they cover the whole high half. Pulses past the window repeat the
+* last one. A pwl written by alter or repeated with r= crashes ngspice with the mismatch models.
+.param fine_spacing = 0.9n
+.param fine_last = {vdd < 1.7 ? 13 : 6}
+vfine0 fine0 0 pulse(0 1 {50n + min(0, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine1 fine1 0 pulse(0 1 {50n + min(1, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine2 fine2 0 pulse(0 1 {50n + min(2, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine3 fine3 0 pulse(0 1 {50n + min(3, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine4 fine4 0 pulse(0 1 {50n + min(4, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine5 fine5 0 pulse(0 1 {50n + min(5, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine6 fine6 0 pulse(0 1 {50n + min(6, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine7 fine7 0 pulse(0 1 {50n + min(7, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine8 fine8 0 pulse(0 1 {50n + min(8, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine9 fine9 0 pulse(0 1 {50n + min(9, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine10 fine10 0 pulse(0 1 {50n + min(10, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine11 fine11 0 pulse(0 1 {50n + min(11, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine12 fine12 0 pulse(0 1 {50n + min(12, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine13 fine13 0 pulse(0 1 {50n + min(13, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine_fall fine_fall 0 pulse(0 1 99.5n {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+rfine0 fine0 0 1meg
+rfine1 fine1 0 1meg
+rfine2 fine2 0 1meg
+rfine3 fine3 0 1meg
+rfine4 fine4 0 1meg
+rfine5 fine5 0 1meg
+rfine6 fine6 0 1meg
+rfine7 fine7 0 1meg
+rfine8 fine8 0 1meg
+rfine9 fine9 0 1meg
+rfine10 fine10 0 1meg
+rfine11 fine11 0 1meg
+rfine12 fine12 0 1meg
+rfine13 fine13 0 1meg
+rfine_fall fine_fall 0 1meg
+
+* gear with klu, because trapezoidal steps ring on the sense and word-line edges. reltol stays at
+* its default: at 3e-3 with 2 ns steps the solver once moved every cell latch to its other state
+.option method=gear klu
+.csparam fine_window={(fine_last + 1) * 4 * fine_spacing}
 
 .control
-save v(vdd) v(re) v(raddr0) v(raddr1) v(raddr2) v(raddr3) v(wdata0) v(wdata1)
+save v(vdd) v(re) v(we) v(sleep) v(raddr0) v(raddr1) v(raddr2) v(raddr3) v(wdata0) v(wdata1)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2) v(xmacro.rwl3) v(xmacro.rwl4) v(xmacro.rwl5) v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8) v(xmacro.rwl9) v(xmacro.rwl10) v(xmacro.rwl11) v(xmacro.rwl12) v(xmacro.rwl13) v(xmacro.rwl14) v(xmacro.rwl15) v(xmacro.vrwl) v(xmacro.rd_phase) v(xmacro.sae_in) v(xmacro.vvdd)
++ v(xmacro.xpair3.xcore.xcell_a.q) v(xmacro.xpair3.xcell_a1.q) v(xmacro.xpair3.xcell_a2.q) v(xmacro.xpair3.xcell_a3.q) v(xmacro.xpair3.xcell_a4.q) v(xmacro.xpair3.xcell_a5.q) v(xmacro.xpair3.xcell_a6.q) v(xmacro.xpair3.xcell_a7.q) v(xmacro.xpair3.xcell_a8.q) v(xmacro.xpair3.xcell_a9.q) v(xmacro.xpair3.xcell_a10.q) v(xmacro.xpair3.xcell_a11.q) v(xmacro.xpair3.xcell_a12.q) v(xmacro.xpair3.xcell_a13.q) v(xmacro.xpair3.xcell_a14.q) v(xmacro.xpair3.xcell_a15.q)
++ v(xmacro.xpair0.rbl_a) v(xmacro.xpair0.rbl_b) v(xmacro.xpair1.rbl_a) v(xmacro.xpair1.rbl_b) v(xmacro.xpair2.rbl_a) v(xmacro.xpair2.rbl_b) v(xmacro.xpair3.rbl_a) v(xmacro.xpair3.rbl_b) v(xmacro.xpair4.rbl_a) v(xmacro.xpair4.rbl_b) v(xmacro.xpair5.rbl_a) v(xmacro.xpair5.rbl_b) v(xmacro.xpair6.rbl_a) v(xmacro.xpair6.rbl_b) v(xmacro.xpair7.rbl_a) v(xmacro.xpair7.rbl_b)
 + v(key_valid) v(test_done) v(test_pass) v(key_a0) v(key_a1) v(key_a2) v(key_a3) v(key_a4) v(key_a5) v(key_a6) v(key_a7) v(key_a8) v(key_a9) v(key_a10) v(key_a11) v(key_a12) v(key_a13) v(key_a14) v(key_a15) v(key_a16) v(key_a17) v(key_a18) v(key_a19) v(key_a20) v(key_a21) v(key_a22) v(key_a23) v(key_a24) v(key_a25) v(key_a26) v(key_a27) v(key_a28) v(key_a29) v(key_a30) v(key_a31) v(key_a32) v(key_a33) v(key_a34) v(key_a35) v(key_a36) v(key_a37) v(key_a38) v(key_a39) v(key_a40) v(key_a41) v(key_a42) v(key_a43) v(key_a44) v(key_a45) v(key_a46) v(key_a47) v(key_a48) v(key_a49) v(key_a50) v(key_a51) v(key_a52) v(key_a53) v(key_a54) v(key_a55) v(key_a56) v(key_a57) v(key_a58) v(key_a59) v(key_a60) v(key_a61) v(key_a62) v(key_a63) v(key_a64) v(key_a65) v(key_a66) v(key_a67) v(key_a68) v(key_a69) v(key_a70) v(key_a71) v(key_a72) v(key_a73) v(key_a74) v(key_a75) v(key_a76) v(key_a77) v(key_a78) v(key_a79) v(key_a80) v(key_a81) v(key_a82) v(key_a83) v(key_a84) v(key_a85) v(key_a86) v(key_a87) v(key_a88) v(key_a89) v(key_a90) v(key_a91) v(key_a92) v(key_a93) v(key_a94) v(key_a95) v(key_a96) v(key_a97) v(key_a98) v(key_a99) v(key_a100) v(key_a101) v(key_a102) v(key_a103) v(key_a104) v(key_a105) v(key_a106) v(key_a107) v(key_a108) v(key_a109) v(key_a110) v(key_a111) v(key_a112) v(key_a113) v(key_a114) v(key_a115) v(key_a116) v(key_a117) v(key_a118) v(key_a119) v(key_a120) v(key_a121) v(key_a122) v(key_a123) v(key_a124) v(key_a125) v(key_a126) v(key_a127)
 tran 1n 14.5u 0 2n
 
@@ -76,8 +117,8 @@ meas tran key_end when v(key_valid)=0.9 rise=1
 * test_pass is read once the test is done: the key sequence clears it when it starts
 let test_read = test_end + 50e-9
 meas tran test_pass_level find v(test_pass) at=$&test_read
-echo "test_end key_end test_pass" > macro_end.txt
-echo "$&test_end $&key_end $&test_pass_level" >> macro_end.txt
+echo "test_end key_end test_pass fine_window" > macro_end.txt
+echo "$&test_end $&key_end $&test_pass_level $&fine_window" >> macro_end.txt
 echo "bit level" > macro_key.txt
 let bit = 0
 while bit < 128
@@ -86,8 +127,13 @@ while bit < 128
   let bit = bit + 1
 end
 
+* ngspice reads a dot as part of a variable's name, so node names are joined from these
+set bitline_a = ".rbl_a"
+set bitline_b = ".rbl_b"
+set cell_q = ".q"
+
 * every cycle whose high half had re asserted: row, data, word lines at sae and over rd_phase, dout
-echo "cycle supply raddr0 raddr1 raddr2 raddr3 wdata0 wdata1 vrwl vvdd rwl_read0 rwl_read1 rwl_read2 rwl_read3 rwl_read4 rwl_read5 rwl_read6 rwl_read7 rwl_read8 rwl_read9 rwl_read10 rwl_read11 rwl_read12 rwl_read13 rwl_read14 rwl_read15 rwl_max0 rwl_max1 rwl_max2 rwl_max3 rwl_max4 rwl_max5 rwl_max6 rwl_max7 rwl_max8 rwl_max9 rwl_max10 rwl_max11 rwl_max12 rwl_max13 rwl_max14 rwl_max15 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7" > macro_reads.txt
+echo "cycle supply raddr0 raddr1 raddr2 raddr3 wdata0 wdata1 vrwl vvdd rwl_read0 rwl_read1 rwl_read2 rwl_read3 rwl_read4 rwl_read5 rwl_read6 rwl_read7 rwl_read8 rwl_read9 rwl_read10 rwl_read11 rwl_read12 rwl_read13 rwl_read14 rwl_read15 rwl_max0 rwl_max1 rwl_max2 rwl_max3 rwl_max4 rwl_max5 rwl_max6 rwl_max7 rwl_max8 rwl_max9 rwl_max10 rwl_max11 rwl_max12 rwl_max13 rwl_max14 rwl_max15 bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 sae_delay split0 split1 split2 split3 split4 split5 split6 split7" > macro_reads.txt
 let cycle = 1
 while cycle < 145
   let t_mid = cycle * 100e-9 + 75e-9
@@ -137,8 +183,43 @@ while cycle < 145
       set line_text = "$line_text $&level"
       let bit = bit + 1
     end
+    let sae_delay = sae_time - t_window
+    set line_text = "$line_text $&sae_delay"
+    let pair = 0
+    while pair < 8
+      meas tran level_a find v(xmacro.xpair$&pair$bitline_a) at=$&sae_time
+      meas tran level_b find v(xmacro.xpair$&pair$bitline_b) at=$&sae_time
+      let split = level_a - level_b
+      set line_text = "$line_text $&split"
+      let pair = pair + 1
+    end
     echo "$line_text" >> macro_reads.txt
   end
+  let cycle = cycle + 1
+end
+* one cell of pair 3 in every row, its q range in every cycle
+echo "cycle supply we sleep q_min0 q_min1 q_min2 q_min3 q_min4 q_min5 q_min6 q_min7 q_min8 q_min9 q_min10 q_min11 q_min12 q_min13 q_min14 q_min15 q_max0 q_max1 q_max2 q_max3 q_max4 q_max5 q_max6 q_max7 q_max8 q_max9 q_max10 q_max11 q_max12 q_max13 q_max14 q_max15" > macro_cells.txt
+let cycle = 1
+while cycle < 145
+  let t_start = cycle * 100e-9
+  let t_end = (cycle + 1) * 100e-9
+  let t_mid = cycle * 100e-9 + 75e-9
+  meas tran supply find v(vdd) at=$&t_mid
+  meas tran we_level find v(we) at=$&t_mid
+  meas tran sleep_level max v(sleep) from=$&t_start to=$&t_end
+  meas tran low_0 min v(xmacro.xpair3.xcore.xcell_a.q) from=$&t_start to=$&t_end
+  meas tran high_0 max v(xmacro.xpair3.xcore.xcell_a.q) from=$&t_start to=$&t_end
+  set low_text = "$&low_0"
+  set high_text = "$&high_0"
+  let row = 1
+  while row < 16
+    meas tran low min v(xmacro.xpair3.xcell_a$&row$cell_q) from=$&t_start to=$&t_end
+    meas tran high max v(xmacro.xpair3.xcell_a$&row$cell_q) from=$&t_start to=$&t_end
+    set low_text = "$low_text $&low"
+    set high_text = "$high_text $&high"
+    let row = row + 1
+  end
+  echo "$&cycle $&supply $&we_level $&sleep_level $low_text $high_text" >> macro_cells.txt
   let cycle = cycle + 1
 end
 .endc
