@@ -43,8 +43,8 @@ xmirror iref_timing iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.2
 
 * sense delay ramp
 * the ramp node charges only while rd_phase is high and rests at vss through the low half
-* 1.33 times the mirror diode for a mean drop near 0.3 V at ss, 1.62 V, 0 C over the mismatch draws
-xcharge1 feed1 iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=1.33 l=4 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+* 1.66 times the mirror diode for a mean drop near 0.3 V at ss, 1.62 V, 0 C over the mismatch draws
+xcharge1 feed1 iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=1.66 l=4 ad=0.4814 as=0.4814 pd=3.9 ps=3.9
 xswitch1 ramp1 rd_phase_n feed1 vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear1 ramp1 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sets the sense delay with the mirror current and the detector threshold
