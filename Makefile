@@ -3,7 +3,7 @@ CORNER ?= tt
 SAMPLES ?= 0
 
 BENCHES = pair offset read sleep macro
-BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range
+BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range pattern
 
 .PHONY: all setup cosim test signoff key $(BENCHES) $(BLOCK_BENCHES)
 

@@ -59,29 +59,21 @@ rwdata13 wdata_s13 wdata13 1k
 rwdata14 wdata_s14 wdata14 1k
 rwdata15 wdata_s15 wdata15 1k
 
-* breakpoint sources for the fine steps
-* ngspice cuts the step to a tenth of the corner spacing after every breakpoint, so corners 0.9 ns
-* apart hold the steps at about 0.45 ns. Each pulse puts four corners a cycle; together they run
-* from the clock rise past the latest sae and latch (sae comes about 13.4 ns after the rise at tt
-* on the nominal die), and again over the clock fall that ends a write. At ss, where sae comes up
-* to about 40 ns after the rise, they cover the whole high half. Pulses past the window repeat the
-* last one. A pwl written by alter or repeated with r= crashes ngspice with the mismatch models.
+* fine steps from each clock rise past the latest sae and latch, and over the clock fall
+* ngspice cuts the step to a tenth of the gap after each breakpoint, so pulse corners 0.9 ns apart
+* hold the steps under 0.5 ns. Each pulse covers 3.6 ns of a cycle. Below 1.7 V (ss) six pulses cover
+* 21.6 ns after the rise, where sae comes 10 to 15 ns after it over 32 draws of the pair bench;
+* elsewhere four cover 14.4 ns, against 4 to 8.5 ns at tt and ff. Pulses past the window repeat the
+* last one, and the last pulse covers the fall that ends a write. A pwl repeated with r= or written
+* by alter crashes ngspice once the mismatch models are loaded.
 .param fine_spacing = 0.9n
-.param fine_last = {vdd < 1.7 ? 13 : 6}
+.param fine_last = {vdd < 1.7 ? 5 : 3}
 vfine0 fine0 0 pulse(0 1 {50n + min(0, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine1 fine1 0 pulse(0 1 {50n + min(1, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine2 fine2 0 pulse(0 1 {50n + min(2, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine3 fine3 0 pulse(0 1 {50n + min(3, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine4 fine4 0 pulse(0 1 {50n + min(4, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine5 fine5 0 pulse(0 1 {50n + min(5, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine6 fine6 0 pulse(0 1 {50n + min(6, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine7 fine7 0 pulse(0 1 {50n + min(7, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine8 fine8 0 pulse(0 1 {50n + min(8, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine9 fine9 0 pulse(0 1 {50n + min(9, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine10 fine10 0 pulse(0 1 {50n + min(10, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine11 fine11 0 pulse(0 1 {50n + min(11, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine12 fine12 0 pulse(0 1 {50n + min(12, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine13 fine13 0 pulse(0 1 {50n + min(13, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine_fall fine_fall 0 pulse(0 1 99.5n {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 rfine0 fine0 0 1meg
 rfine1 fine1 0 1meg
@@ -89,14 +81,6 @@ rfine2 fine2 0 1meg
 rfine3 fine3 0 1meg
 rfine4 fine4 0 1meg
 rfine5 fine5 0 1meg
-rfine6 fine6 0 1meg
-rfine7 fine7 0 1meg
-rfine8 fine8 0 1meg
-rfine9 fine9 0 1meg
-rfine10 fine10 0 1meg
-rfine11 fine11 0 1meg
-rfine12 fine12 0 1meg
-rfine13 fine13 0 1meg
 rfine_fall fine_fall 0 1meg
 
 * gear with klu, because trapezoidal steps ring on the sense and word-line edges. reltol stays at

@@ -75,6 +75,24 @@ xp q d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xn q d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-* gear with klu, and steps of at most 0.5 ns: larger steps let the StrongARM regenerate inside one step and
-* decide at random, and trapezoidal steps ring on the sense and word-line edges
+* fine steps from each clock rise past the latest sae and latch
+* ngspice cuts the step to a tenth of the gap after each breakpoint, so pulse corners 0.9 ns apart
+* hold the steps under 0.5 ns for 21.6 ns after the rise. Every sae must come by 18.6 ns, so that its
+* latch falls inside. Elsewhere steps may grow to 2 ns.
+.param fine_spacing = 0.9n
+vfine0 fine0 0 pulse(0 1 {50n + 0 * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine1 fine1 0 pulse(0 1 {50n + 1 * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine2 fine2 0 pulse(0 1 {50n + 2 * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine3 fine3 0 pulse(0 1 {50n + 3 * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine4 fine4 0 pulse(0 1 {50n + 4 * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine5 fine5 0 pulse(0 1 {50n + 5 * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+rfine0 fine0 0 1meg
+rfine1 fine1 0 1meg
+rfine2 fine2 0 1meg
+rfine3 fine3 0 1meg
+rfine4 fine4 0 1meg
+rfine5 fine5 0 1meg
+
+* gear with klu, because a larger step lets the StrongARM regenerate inside one step and decide at
+* random, and trapezoidal steps ring on the sense and word-line edges
 .option method=gear klu

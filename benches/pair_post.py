@@ -3,10 +3,11 @@
 import math
 import sys
 
-from readout import BenchDataError, logic_level, main, read_table, run_file
+from readout import BenchDataError, check_sense_window, logic_level, main, read_table, run_file
 
 COLUMNS = ("pass", "row", "bit_level", "rbl_a", "rbl_b", "vvdd", "sense_ns")
 ROWS = 16
+
 
 
 def split_passes(rows):
@@ -46,8 +47,7 @@ def figures(rows):
     ones = sum(bit == 1 for bit in enrolment_bits) / ROWS
     differential = math.sqrt(sum((row["rbl_a"] - row["rbl_b"]) ** 2 for row in point) / ROWS)
     drop = mean_drop(point)
-    if any(row["sense_ns"] <= 0 for row in point):
-        raise BenchDataError("sae ahead of the clock edge")
+    check_sense_window(point + enrolment)
     sense = sum(row["sense_ns"] for row in point) / ROWS
     enrolment_drop = mean_drop(enrolment)
     if enrolment_drop <= 0:

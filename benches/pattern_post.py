@@ -2,7 +2,7 @@
 
 import sys
 
-from readout import BenchDataError, logic_level, main, read_table, run_file
+from readout import BenchDataError, check_sense_window, logic_level, main, read_table, run_file
 
 COLUMNS = ("row", "bit_level", "rbl_a", "rbl_b", "vvdd", "sense_ns")
 ROWS = 16
@@ -23,6 +23,7 @@ def figures(rows):
     if len(found) != ROWS:
         raise BenchDataError(f"{len(found)} rows, expected {ROWS}")
 
+    check_sense_window(found.values())
     wrong = 0
     margins = []
     for number, row in sorted(found.items()):

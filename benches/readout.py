@@ -50,6 +50,17 @@ def logic_level(level, supply):
     return None
 
 
+# the pair fixture's fine-step window runs 21.6 ns from the clock rise, and sae must leave 3 ns of it for the latch
+LATEST_SENSE_NS = 18.6
+
+
+def check_sense_window(rows):
+    for row in rows:
+        if not 0 < row["sense_ns"] <= LATEST_SENSE_NS:
+            raise BenchDataError(f"row {int(row['row'])}: sae {row['sense_ns']:.3g} ns after the clock rise, "
+                                 f"outside the fine-step window")
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -73,6 +73,76 @@ The plan was reviewed before any circuit was designed, by reviewers who saw only
      - Eight replica stacks at about 0.5 uA each, with up to 6 uA of total bias.
      - ``benches/blocks/stack.sp``; ``benches/blocks/readpath.sp`` (``bias_ua``); read bench
 
+Review of the first cut
+-----------------------
+
+The first cut worked on the nominal die and missed with mismatch. It was reviewed from its netlists, its benches and a clean-clone CI run read cycle by cycle, and the revised plan was read once more against the specification (cases W1 to W5). The table gives each case with the fix the design now carries and the run that shows it. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A 0.42/0.15 M8 in moderate inversion spreads its read current with a ln-sigma of 1.2 to 1.7, so the cell differential is 75 to 110 offset sigmas, and 3 % of on-cells move their bitline by under 5 mV before sae. A test pattern then reads wrong with no write involved.
+     - high
+     - M8 is 0.42/0.3, sized from a length sweep of the stack bench over 32 draws: ln-sigma 0.45, 0.51 and 0.38 at tt, ss and ff. vrwl moves by 1.2 to 1.5 % when a word line charges (1.8 pF decap).
+     - own row read_spread (stack bench, 32 draws, tt, ss, ff); the pattern case at 32 draws and three corners in ``doc/runs.rst``; function rows
+   * - V2
+     - The comparator was a double-tail with nfet_01v8_lvt inputs and a pfet_01v8_hvt restore pair, where the specification names a StrongARM on nfet_01v8 and pfet_01v8.
+     - high
+     - A StrongARM on nfet_01v8 and pfet_01v8 with equal output inverters and the NOR latch. A MIM capacitor from sae to each input lifts both bitlines as the input channels form, so it decides a 20 mV input down to 0.68 V of common mode at ss, 1.62 V, 0 C.
+     - ``benches/blocks/sense_range.sp`` at tt, ss and ff; offset_sigma rows; latch_hold
+   * - V3
+     - Four timing stacks against eight replica stacks spread the sense delay so far that sae missed the high half in 5 of 32 draws.
+     - high
+     - The replica and the timing sink are each 32 stacks in 8 strings of 4, so the sense delay's sigma/mean over 32 draws is 0.13. The five seeds fire at 5.6 to 7.5 ns at tt and 9.8 to 13.1 ns at ss.
+     - own row sense_spread (pair bench, 32 draws, tt, ss, ff); the pair bench fails any read whose sae falls outside its fine-step window
+   * - V4
+     - The pending reason of function_tt blamed a write on a collapsing vvdd, which no run had shown.
+     - medium
+     - A rerun of tt seed 2 with every cell of two pairs probed showed the write landing in every cell, and 45 latches flipping at once later, in one solver step at reltol=3e-3 (V6). Pending reasons state what a run showed.
+     - ``doc/failures.rst`` (test patterns wrong with mismatch); ``signoff/pending``
+   * - V5
+     - CI took 71.5 of its 120 minutes while the extracted core, the model and the flow were still to come.
+     - high
+     - Fine steps only from each clock rise to 21.6 ns after it, held by breakpoint sources, and 2 ns steps elsewhere. The pair bench's bits equal a 0.1 ns reference on every bit tried. .ci/run prints its wall time.
+     - ``doc/runs.rst`` (step checks); .ci/run's printed time; README CPU table
+   * - V6
+     - At reltol=3e-3 the solver moved every latch of the array to its other state within one step, and reads stuck at one byte whatever the row, which the function row could not see.
+     - high
+     - The macro bench runs at the default reltol with the same fine-step windows. It probes one cell in every row and counts a change outside a write, and it counts a key read whose bit disagrees with its pair's bitline differential at sae by more than 20 mV (5 offset sigmas).
+     - function rows (``cell_changes``, ``sign_errors``, ``coarse_reads`` in ``macro.errors``)
+   * - W1
+     - The replica's error cancels in the drop but not in the sense delay, and with few stacks the worst of 32 draws stretches the delay past the high half.
+     - high
+     - As V3.
+     - own row sense_spread
+   * - W2
+     - At a mean drop of 0.6 V at ss, 1.62 V, 0 C, 5 to 12 % of pairs would have both bitlines below where an NMOS-input StrongARM decides.
+     - medium
+     - The mean drop at ss, 1.62 V, 0 C is 0.26 V over 32 draws, the lowest pair common mode there is 0.95 V, and the StrongARM decides down to 0.68 V.
+     - pair bench at ss (``drop_v``); ``benches/blocks/sense_range.sp``
+   * - W3
+     - Eight times the M8 area would cut the spread to about 0.2 and raise each word line by 41 to 66 fF.
+     - high
+     - M8 from the stack sweep (V1); word-line loads in the benches follow the new gate (23.8 fF for the other seven pairs).
+     - own row read_spread; goal sense_ratio
+   * - W4
+     - A sum of eight wide-spread replica stacks follows its strongest stack, which put vrwl of draw 11 at 0.58 V instead of about 0.63 V.
+     - high
+     - As V1 and V3.
+     - pair bench over seeds 11, 20, 27, 31 and 32 at tt and ss
+   * - W5
+     - The pair bench spent about 8 ms a time point, and the macro bench kept 2 ns steps at which a decision had already gone wrong.
+     - medium
+     - As V5 and V6.
+     - timed runs in the README
+
 Budgets that the first cut does not hold
 ----------------------------------------
 

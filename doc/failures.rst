@@ -11,7 +11,7 @@ A 70/0.15 PMOS header drew 354 nA with sleep asserted at ff, 1.98 V, 85 C, again
 StrongARM decisions inside one time step
 ----------------------------------------
 
-The first pair bench ran with steps of up to 5 ns to save CPU time. Its bits then disagreed with the sign of the bitline differential at sae in about a third of the reads, even for differentials above 100 mV, and trapezoidal integration left the sense enable and rd_phase ringing by 10 to 80 mV. The StrongARM regenerated within a single step and the outcome depended on the step. The pair bench now uses gear integration with steps of at most 0.5 ns, which agreed with a 0.1 ns reference on every read tried.
+The first pair bench ran with steps of up to 5 ns to save CPU time. Its bits then disagreed with the sign of the bitline differential at sae in about a third of the reads, even for differentials above 100 mV, and trapezoidal integration left the sense enable and rd_phase ringing by 10 to 80 mV. The StrongARM regenerated within a single step and the outcome depended on the step. The pair bench then used gear integration with steps of at most 0.5 ns throughout, which agreed with a 0.1 ns reference on every read tried. It now holds steps under 0.5 ns from each clock rise to 21.6 ns after it, where every sae and latch falls, and lets them grow to 2 ns elsewhere.
 
 Pair bench CPU time
 -------------------
@@ -31,7 +31,7 @@ The plan's NAND set-reset latch after the StrongARM inverters would see 0,0 whil
 Macro bench time-out
 --------------------
 
-The first macro runs stopped at signoff's time-out with no figure. A profile of the first 0.2 us showed 74 ms a time point, 40 % of it in the sparse solver's factorisation of the 3,000-device matrix, and steps of at most 0.2 ns. The bench now uses klu, gear, steps of at most 2 ns and reltol=3e-3, and one run takes 19 minutes at tt. The pair bench, which judges the bits themselves, keeps steps of 0.5 ns.
+The first macro runs stopped at signoff's time-out with no figure. A profile of the first 0.2 us showed 74 ms a time point, 40 % of it in the sparse solver's factorisation of the 3,000-device matrix, and steps of at most 0.2 ns. The bench then used klu, gear, steps of at most 2 ns and reltol=3e-3, and one run took 19 minutes at tt. That reltol later moved every latch of the array at once (see the test patterns below), so the bench is back at the default reltol with fine steps held by breakpoints only where decisions happen.
 
 Sequencer clocked twice a cycle
 -------------------------------
@@ -51,14 +51,54 @@ The macro bench first judged the addressed word line at sae, where it is already
 Sense enable missing in some mismatch draws
 -------------------------------------------
 
-In 5 of the 32 draws of the pair bench (seeds 11, 20, 27, 31 and 32), sae never rose within the 50 ns high half, at tt and ss alike, so those reads gave no bits. The starved ramp is charged by a current taken from four cell-sized stacks on vrwl, and their own threshold mismatch (a ln-sigma of about 0.66 in the current) is not averaged like the eight replica stacks are. Not fixed yet. The sink needs either many more stacks or a mirror whose mismatch is small, with the drop ratio kept as it is.
+In 5 of the 32 draws of the pair bench (seeds 11, 20, 27, 31 and 32), sae never rose within the 50 ns high half, at tt and ss alike, so those reads gave no bits. The read current of one 0.42/0.15 stack spread with a ln-sigma of 1.2 to 1.7, and the starved ramp was charged from four such stacks on vrwl while vrwl came from eight, so a die's sense delay followed its strongest few stacks. M8 is now 0.42/0.3 (ln-sigma 0.38 to 0.51), and the replica and the timing sink are each 32 stacks in 8 strings of 4. The five seeds now fire at 5.6 to 7.5 ns at tt and 9.8 to 13.1 ns at ss, and the sense delay's sigma/mean over 32 draws is 0.128 at tt and 0.134 at ss.
 
 Test patterns wrong with mismatch
 ---------------------------------
 
-With mismatch the whole macro read 2 to 73 of its 256 test-pattern bits wrong at tt (seeds 1 and 2), and up to 31 at ff. The errors are cells that the 0x5555 write should leave at 0 and that read as 1, while a column of 16 cells written to 0 from an ideal supply holds its data in all 8 draws tried. The write of all 256 cells at once pulls vvdd down through the header, so the likely cause is a write that completes only partly on the collapsed supply. Not fixed yet.
+With mismatch the whole macro read 2 to 73 of its 256 test-pattern bits wrong at tt (seeds 1 and 2), and up to 31 at ff. The first explanation, a write collapsing vvdd, was wrong. A rerun of tt seed 2 with every cell of pairs 0 and 7 probed showed the first 0x5555 write landing in every probed cell (wwl through 0.9 V at 1250.78 ns, the last q crossing at 1251.03 ns, vvdd back at 1.800 V by 1253.2 ns). At 1458.83 ns, during the read of row 1 and with wwl at -3 mV, 45 probed latches flipped within one accepted step of 0.46 ns while vvdd fell to 1.721 V. The solver, at reltol=3e-3, had converged to another state of the array, as in tt seed 1 at 8361.7 ns. With the default reltol and fine steps held by breakpoints, none of the 64 probed cells changed between 1.35 and 3.04 us. Weak on-cells were a second source: at a read-current ln-sigma of 1.2 to 1.7, 3 % of on-cells moved their bitline by under 5 mV before sae. The macro bench now runs at the default reltol, probes one cell in every row, and counts a change outside a write as an error.
 
 Enrolment point taken twice
 ---------------------------
 
 The pair bench skips its second pass when the point is itself the enrolment point. Its first version tested that in both passes, so at every other point the enrolment pass wrote its rows twice and the post script refused the table. The test now applies to the first pass only.
+
+Read-stack size from the kit's formula
+--------------------------------------
+
+The kit's threshold mismatch carries a size factor, so the read-current spread does not fall with the square root of the gate area. A 0.42/0.42 M8, the size the kit's formula suggested, gave a ln-sigma of 0.31 at tt over 32 draws of the stack bench, under the 0.4 that the cell differential needs against the comparator offset. A length sweep at 32 draws (0.3, 0.42 and 0.6 um gave 0.42, 0.31 and 0.22) set M8 at 0.42/0.3.
+
+Sense detector following the process
+------------------------------------
+
+With a starved NMOS as the detector of the sense ramp, the threshold was a gate-source voltage and the drop at sae on the nominal die came out 1.38 times larger at ss than at ff. An inverter threshold with a strong PMOS brought this to about 1.2, at the cost of about 1.25 times more drop change with supply, which is what keeps the drop under the 0.25 V budget at the low end (see the design review).
+
+Timing mirror in weak inversion
+-------------------------------
+
+With 2/1 PMOS mirrors in the timing block at about 1 uA, the sense delay's sigma/mean over 16 draws at tt was 0.147. With 1/4 mirrors it is 0.128 over 32 draws. The cause is taken from the device sizes, and no run isolated the mirror's share.
+
+StrongARM common-mode floor
+---------------------------
+
+The first StrongARM on nfet_01v8 and pfet_01v8 (a 4/0.5 input pair and four reset devices) stopped deciding below about 1.05 V of input common mode at ss and 1.07 V at tt. When sae rose, the tail node fell from about 1.0 V and the input channels formed from bitline charge, and because the pair's gate capacitance is comparable to the bitline's, both lines dropped by 150 to 300 mV. Tail and input sizes moved the floor by under 50 mV. A kit MIM capacitor from sae to each input now lifts both lines by about 0.3 V at the same edge, and the input drain nodes have no reset of their own, which gained about 0.1 V more. The amplifier now decides a 20 mV input down to 0.68 V at ss, 0.63 V at tt and 0.72 V at ff.
+
+StrongARM stalled on a collapsing bitline
+-----------------------------------------
+
+A cell that keeps pulling after sae can take its input below threshold before the latch has finished, and at ff and 0.8 V one output then sat at 1.0 V for over 5 ns with 39 uA through its inverter. A small device from each input drain to the tail, gated by that side's inverter output, now completes the decision. A first version tied the output node itself to the tail, held both outputs low, and left every step of the offset search undecided.
+
+Offset after the common-mode lift
+---------------------------------
+
+The lift raises the input overdrive at high common mode, and on the same 8 draws at tt the offset sigma rose from 2.9 to 4.7 mV. Replacing the MIM capacitors by ideal ones showed that about 2 mV of it is MIM mismatch and the rest the higher overdrive, with the minimum-size reset PMOS also contributing. The reset PMOS is now 1/0.5, the cross-coupled NMOS 4/0.3 and the input pair 6/0.5, and the offset sigma over 32 draws is 4.15, 4.05 and 3.96 mV at tt, ss and ff. Inserting a device changes the mismatch draw of every device listed after it, so such comparisons were made with new devices appended at the end of the subcircuit.
+
+Breakpoint sources for the fine steps
+-------------------------------------
+
+A pwl source repeated with r=, or one of about 4,600 corners written by alter, crashed ngspice (exit -11) before the operating point once the mismatch set-up was loaded, and ran on the nominal die. The benches use staggered pulse sources instead, four corners each a cycle. After every breakpoint ngspice cuts the step to a tenth of the gap to the next one, so corners 0.5 ns apart held the steps at 0.26 ns, and 0.9 ns apart hold them at about 0.48 ns.
+
+Node names in control loops
+---------------------------
+
+ngspice takes a dot as part of a variable's name, so ``v(xmacro.xpair$&pair.rbl_a)`` expanded to ``v(xmacro.xpair)`` and the measure failed. The macro bench keeps the suffixes in set variables and joins them.

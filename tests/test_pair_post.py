@@ -111,12 +111,22 @@ def test_sense_is_the_point_mean():
     rows = make_rows(ENROLMENT, ENROLMENT)
     for row in rows:
         if row["pass"] == 0:
-            row["sense_ns"] = 10.0 if row["row"] < 8 else 20.0
-    assert pair_post.figures(rows)["sense_ns"] == pytest.approx(15.0)
+            row["sense_ns"] = 10.0 if row["row"] < 8 else 16.0
+    assert pair_post.figures(rows)["sense_ns"] == pytest.approx(13.0)
 
 
-def test_sense_ahead_of_the_clock_fails():
+
+
+@pytest.mark.parametrize("index, sense", [(0, -0.5), (0, 18.7), (1, -0.5), (1, 18.7)])
+def test_sense_outside_the_fine_window_fails(index, sense):
     rows = make_rows(ENROLMENT, ENROLMENT)
-    rows[3]["sense_ns"] = -2.0
-    with pytest.raises(BenchDataError):
+    next(row for row in rows if row["pass"] == index and row["row"] == 5)["sense_ns"] = sense
+    with pytest.raises(BenchDataError, match="fine-step window"):
         pair_post.figures(rows)
+
+
+def test_sense_at_the_window_edges_passes():
+    rows = make_rows(ENROLMENT, ENROLMENT)
+    rows[0]["sense_ns"] = 0.1
+    rows[1]["sense_ns"] = 18.6
+    assert pair_post.figures(rows)["ber"] == 0

@@ -74,3 +74,11 @@ def test_script_fails_without_its_table(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "wrong_bits" not in result.stdout
+
+
+@pytest.mark.parametrize("sense", [-0.5, 0.0, 18.7])
+def test_sense_outside_the_fine_window_fails(sense):
+    rows = make_rows()
+    rows[7]["sense_ns"] = sense
+    with pytest.raises(BenchDataError, match="fine-step window"):
+        pattern_post.figures(rows)

@@ -22,7 +22,7 @@ pattern: column pair of 16 rows, one cell of each row on and the other off, read
 .control
 save v(dout) v(vvdd) v(vdd) v(clk) v(xpair.rbl_a) v(xpair.rbl_b) v(xpair.xcore.sae)
 echo "row bit_level rbl_a rbl_b vvdd sense_ns" > pattern_rows.txt
-tran 0.5n 1.62u 0 0.5n
+tran 0.5n 1.62u 0 2n
 let clock_half = v(vdd)[0] / 2
 let row = 0
 while row < 16
