@@ -14,3 +14,45 @@ Step size of the pair bench
 ---------------------------
 
 Nine reads of one mismatch draw (tt, seed 1, with the StrongARM of the first cut) were simulated in the pair bench with steps of at most 0.1 ns as a reference and with coarser settings. With gear or trapezoidal integration at 0.5 ns every bit agreed with the sign of the differential at sae. At 1 ns with gear one bit of nine was wrong, and with steps of up to 5 ns a third were. With the double-tail comparator, over three draws at the five tt points (480 bits), a 1 ns step changed one bit against 0.5 ns, a pair whose differential at sae was 14 mV. The pair bench therefore steps at 0.5 ns.
+
+Pattern case at three corners
+-----------------------------
+
+``benches/blocks/pattern.sp`` sets the cells by .ic so that each pair of the column holds one cell on and one off (even rows a on, odd rows b on), with no write, and reads the 16 rows. It was run on the schematic with ``signoff sim signoff/wavid.toml pattern --corner C --samples 32 -j 5`` for C = tt, ss and ff, 512 bits a corner. The offset sigmas are the offset bench's over 32 draws at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong bits
+     - Weakest on-cell differential at sae
+     - In offset sigmas
+   * - tt
+     - 0 of 512
+     - 65.8 mV
+     - 15.8 (4.15 mV)
+   * - ss
+     - 0 of 512
+     - 53.1 mV
+     - 13.1 (4.05 mV)
+   * - ff
+     - 0 of 512
+     - 81.2 mV
+     - 20.5 (3.96 mV)
+
+Fine steps against a 0.1 ns reference
+-------------------------------------
+
+The pair bench holds its steps under 0.5 ns for 21.6 ns after each clock rise with breakpoint sources and lets them grow to 2 ns elsewhere. Two draws at ss, 1.62 V, 0 C (``signoff sim signoff/wavid.toml pair --corner ss --samples 2 --at vdd=1.62 --at temp=0``) were run again by hand in their run folders with the breakpoint sources removed and every step at most 0.1 ns, at default tolerances. All 64 bits of the two passes (point and enrolment) were equal, and the bitline differentials at sae differed from the reference's by at most 7.1 mV. The same two draws with device bypass on (``.option bypass=1``, now in the bench) again gave all 64 bits equal, within 5.0 mV of the reference, and one pass took about a quarter less CPU time than without bypass with the machine loaded by CI. On one pass of one draw, a trial window with corners 1 ns apart over 16 ns took 3,452 accepted time points against 4,548 with steps of at most 0.5 ns throughout. Most of the remaining points are taken by the truncation-error control at the precharge and sense edges, not by the windows.
+
+In the macro bench the largest step inside the windows was 0.46 to 0.48 ns and 2 ns elsewhere, measured on the first 400 ns of tt sample 1. A 0.1 ns reference of the whole macro was not run, because it would take many hours. The macro bench instead judges every key read against the sign of its pair's bitline differential at sae (``sign_errors``) and counts any cell that changes outside a write (``cell_changes``).
+
+Macro at tt with the revised blocks
+-----------------------------------
+
+``signoff sim signoff/wavid.toml macro --corner tt --samples 2 -j 2`` on the schematic printed ``errors = 0`` for both draws, with no wrong pattern bit, no lost or unresolved bit, no word-line fault, no vote or sign error, no cell changing outside a write, and no read outside the fine-step window. The latest sae came 7.97 ns (seed 1) and 6.71 ns (seed 2) after the clock rise, vvdd stayed above 1.796 V at sae, and no key bit differed between its five reads. The keys were 56659577d1e14966f0a9e884440ace2a and 5368212928ccfac31968cc5023dc4a24. Each run took 44 minutes of wall time with seven ngspice runs on the machine.
+
+The first write after wake in tt seed 2
+---------------------------------------
+
+In the first-cut CI, tt seed 2 read neither the 0x5555 pattern nor the later key in rows 2 to 15. The same deck was run by hand to 4 us in its run folder, with q and qb of both cells of every row of pairs 0 and 7 saved, and with wwl, wr_phase, the write bitlines and vvdd. At the first-cut tolerances (reltol=3e-3, 2 ns steps) the first write landed in all 64 probed cells by 1251.03 ns, and at 1458.83 ns, during the read of row 1, 45 of them flipped within one accepted step. With the default reltol and the fine-step windows none of them changed between 1.35 and 3.04 us, and the second write at cycle 30 landed too. The cause is the solver, not the write. At the start of the write wbl_a dips to 0.18 V while the 16 cells that woke with q at 0 pull on it through their pass gates, and wwl undershoots to -0.14 V, and neither keeps a cell from writing.

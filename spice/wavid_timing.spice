@@ -37,8 +37,8 @@ xrd_n rd_phase rd_phase_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.243
 
 * reference mirror
 * the bias block sinks iref_timing, so this diode's current leaves the block through the pin
-* mirror devices long and narrow so that they run in strong inversion at 1 to 2 uA: at w=2 l=1 their
-* threshold mismatch alone moved the sense delay by about 10 % from die to die
+* mirror devices long and narrow, so that they run in strong inversion at 1 to 2 uA, where their
+* threshold mismatch moves the sense delay less than at w=2 l=1
 xmirror iref_timing iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sense delay ramp
@@ -52,8 +52,8 @@ xramp1 ramp1 vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
 * sense delay detector
 * an inverter threshold, because a starved nfet's gate-source voltage follows the process and gave 1.4 times
-* the drop at ss that it gave at ff. the pfet has about ten times the nfet's strength, so the threshold falls
-* a little at ss, and the long nfet limits the crossbar current while the ramp passes the threshold
+* the drop at ss that it gave at ff. the pfet is about ten times the nfet's strength, and the long nfet
+* limits the crossbar current while the ramp passes the threshold
 xload1 detect1 ramp1 vvdd vvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.42 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdetect1 detect1 ramp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrelease1 detect1 clkbuf vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,15 +1,15 @@
 # Wavid
 
-Wavid is a 128-bit physically unclonable identity key for a low-power radio SoC, in SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 85 C). A 16 x 16 array of 8T cells is written to all ones, which turns on every read stack. A read word line then releases the precharged read bitlines of one row, and each pair of neighbouring columns discharges through the mismatched read stacks of its two cells. A fixed delay after the word line rises, a double-tail comparator decides which bitline has fallen further, and a NOR latch holds the bit. Eight pairs give 8 bits a row and 16 rows give 128 bits. The array stores no secret, so a PMOS header removes its supply in standby, and reading causes no wear. A sequencer in SystemVerilog writes the ones, reads every row five times and votes 3 of 5.
+Wavid is a 128-bit physically unclonable identity key for a low-power radio SoC, in SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 85 C). A 16 x 16 array of 8T cells is written to all ones, which turns on every read stack. A read word line then releases the precharged read bitlines of one row, and each pair of neighbouring columns discharges through the mismatched read stacks of its two cells. A fixed delay after the word line rises, a StrongARM latch decides which bitline has fallen further, and a NOR latch holds the bit. Eight pairs give 8 bits a row and 16 rows give 128 bits. The array stores no secret, so a PMOS header removes its supply in standby, and reading causes no wear. A sequencer in SystemVerilog writes the ones, reads every row five times and votes 3 of 5.
 
-The read word line does not rise to the supply. Its high level (vrwl) is the gate voltage of eight replica read stacks carrying a reference current set by a poly resistor, so every read stack runs in moderate inversion at 0.5 to 1.5 uA on the nominal die. There a threshold mismatch moves the read current far more than in strong inversion, and a bitline falls over nanoseconds. The sense delay is a ramp on a kit MIM capacitor charged by a current that tracks the read current, so the mean bitline drop at sense enable is set by a ratio of capacitance and current and stays put over process, supply and temperature.
+The read word line does not rise to the supply. Its high level (vrwl) is the gate voltage of a replica of 32 read stacks (8 strings of 4) carrying a reference current set by a poly resistor, so every read stack runs in moderate inversion at 0.9 to 1.8 uA on the nominal die. There a threshold mismatch moves the read current far more than in strong inversion, and a bitline falls over nanoseconds. M8 is 0.42/0.3, which gives the read current a ln-sigma of 0.38 to 0.51 over 32 draws. That is wide enough for a cell differential about 30 times the comparator's offset, and narrow enough that the weakest on-cell still moves its bitline by tens of millivolts. The sense delay is a ramp on a kit MIM capacitor charged from a timing sink of 32 more read stacks on vrwl, so it tracks the read current, and the mean bitline drop at sense enable is set by a ratio of capacitance and current.
 
 ## Block diagram
 
 ```
  vdd --[wavid_header]-- vvdd (7 pF MIM) ------------------------------------------------+
           |  sleep, dout isolation on vdd                                               |
- [wavid_bias] -- poly reference, 8 replica read stacks -> vrwl, timing sink -+          |
+ [wavid_bias] -- poly reference, 32-stack replica -> vrwl, 32-stack sink ---+          |
  clk --[wavid_timing]-- pch_in, rd_phase, wr_phase, sae_in (MIM ramp)        |          |
  raddr --[wavid_decoder]-- rwl[15:0] at vrwl during rd_phase ---------+      |          |
  we ----[wavid_wwl_driver]-- wwl, all rows, full vvdd ----------+      |      |          |
