@@ -93,7 +93,5 @@ rfine3 fine3 0 1meg
 rfine4 fine4 0 1meg
 rfine5 fine5 0 1meg
 
-* gear with klu, because trapezoidal steps ring on the sense and word-line edges. Device bypass
-* cuts a pass by a fifth to a quarter on a loaded machine, and moved no bit and no differential at sae
-* by over 5 mV against a 0.1 ns reference.
-.option method=gear klu bypass=1
+* gear with klu, because trapezoidal steps ring on the sense and word-line edges
+.option method=gear klu
