@@ -143,10 +143,10 @@ The first cut worked on the nominal die and missed with mismatch. It was reviewe
      - As V5 and V6.
      - timed runs in the README
 
-Budgets that the first cut does not hold
-----------------------------------------
+Budgets against the design
+--------------------------
 
-The first cut keeps the architecture but misses several of the plan's budgets. The numbers below come from schematic runs of the block benches and the project benches at the named corners.
+The numbers below come from schematic runs: the CI clone run (pair, stack and offset over 32 draws a point, macro over two draws a corner, read over four) and block-bench runs at the named corners. Budgets that the design misses are marked.
 
 .. list-table::
    :header-rows: 1
@@ -154,28 +154,43 @@ The first cut keeps the architecture but misses several of the plan's budgets. T
 
    * - Budget
      - Plan
-     - First cut
-   * - Read bitline capacitance
-     - 20 to 30 fF
-     - 13 fF at tt and 14 fF at ss while sae is low, from the discharge slope in the read bench. The sense delay was retuned to it.
-   * - Sense amplifier
-     - StrongARM with NMOS inputs
-     - With mismatch the read currents spread with a ln-sigma of about 1.7, so some pairs have both bitlines below 0.9 V at sae, where the StrongARM did not decide at ss, 1.62 V, 0 C. It was replaced by a double-tail comparator with an lvt input pair and a cross-coupled hvt PMOS pair that holds the bitlines up after sae. It decides a 20 mV input within 8.5 ns from 1.27 V down to 0.29 V of common mode at ss, and its offset sigma is 3.8 to 4.0 mV (8 samples a corner).
+     - Design
+   * - Read-current spread (ln-sigma)
+     - 0.4 to 0.6
+     - 0.45, 0.51 and 0.38 at tt, ss and ff, with M8 at 0.42/0.3. ff is under the 0.4 aim, and its cell differential is still 40 offset sigmas.
+   * - Cell differential over offset
+     - at least 10
+     - 44.7, 52.8 and 40.6 at tt, ss and ff (185.5, 213.7 and 160.9 mV against 4.15, 4.05 and 3.96 mV).
+   * - Weakest on-cell at sae, 32 draws
+     - at least 5 offset sigmas
+     - 15.8, 13.1 and 20.5 at tt, ss and ff (pattern case).
+   * - Sense delay over mismatch
+     - sigma/mean at most 0.15
+     - 0.097 to 0.128 over every corner and extreme, with the latest sae of any draw 15.5 ns after the clock rise (ss, 1.62 V, 0 C).
+   * - Mean drop at sae at ss, 1.62 V, 0 C
+     - 0.2 to 0.35 V
+     - 0.263 V over 32 draws. The lowest pair common mode there is 0.896 V and the lowest single bitline 0.581 V; the StrongARM decides a 20 mV input down to 0.68 V of common mode.
+   * - Mean drop at sae elsewhere
+     - 0.25 to 0.6 V
+     - Missed at the low end: 0.184 V (ff, 1.62 V, 85 C) to 0.331 V (ss, 1.98 V, 0 C), means over 32 draws. The inverter-threshold detector makes the drop grow about 1.3 to 1.4 times from 1.62 to 1.98 V, so no ramp scaling alone fits every point inside the window while ss, 1.62 V, 0 C stays under 0.35 V. The error rate stays at 0 to 1.95 % at every point.
    * - Total bias current
-     - 3 uA (6 uA after S2)
-     - 5.5 uA at tt, 3.6 to 8.4 uA over the corners and extremes, because the reference follows (vvdd - vrwl) over a poly resistor.
-   * - Sense delay
-     - 8 to 25 ns
-     - 5.7 ns (ff, 1.98 V, 85 C) to 30 ns (ss, 1.62 V, 0 C). The read still fits the 50 ns high half.
-   * - Mean drop at sae
-     - 0.25 to 0.6 V, 0.75 to 1.33 of enrolment
-     - Met on the nominal die at every corner and extreme (0.28 to 0.50 V, 0.83 to 1.19). With mismatch the timing sink's own spread moves the mean drop of a die by tens of percent, which the ratio to that die's enrolment does not see.
+     - about 6 uA
+     - about 3 uA at tt, 2.1 to 4.0 uA over the corners and extremes on the nominal die (readpath bench).
+   * - StrongARM input pair
+     - about 2 um2 of gate each
+     - 3 um2 each (6/0.5), for an offset sigma near 4 mV.
+   * - vvdd droop at sae
+     - 50 mV
+     - 4 mV at tt and ff and 3 mV at ss (macro bench, lowest vvdd at any sae).
    * - Read energy at tt
      - 0.3 pJ
-     - 0.74 pJ (limit 1 pJ). An eighth of the shared blocks is 0.2 pJ of it, and the bitline restore pair draws current through the winning cell until the word line closes.
+     - 0.49 to 0.52 pJ (limit 1 pJ).
+   * - Read cycle at ss, 1.62 V, 0 C
+     - under 50 ns
+     - 11.2 to 13.3 ns.
    * - Header
      - 60 to 80 um
      - 120/0.18, because a minimum-length header leaks about 44 nA/um at ff, 85 C.
-   * - CPU per pair run
-     - 15 s
-     - 29 s at an enrolment point and 50 s elsewhere, with steps of at most 0.5 ns, which the comparator's decision needs.
+   * - CPU per run on an idle core
+     - pair 25 s, macro 25 min
+     - Missed. A pair run took about 65 s and a macro run 36 to 45 minutes in the CI clone run, with eight runs on the machine, and the whole CI run 89.7 minutes against 75.

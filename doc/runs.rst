@@ -56,3 +56,49 @@ The first write after wake in tt seed 2
 ---------------------------------------
 
 In the first-cut CI, tt seed 2 read neither the 0x5555 pattern nor the later key in rows 2 to 15. The same deck was run by hand to 4 us in its run folder, with q and qb of both cells of every row of pairs 0 and 7 saved, and with wwl, wr_phase, the write bitlines and vvdd. At the first-cut tolerances (reltol=3e-3, 2 ns steps) the first write landed in all 64 probed cells by 1251.03 ns, and at 1458.83 ns, during the read of row 1, 45 of them flipped within one accepted step. With the default reltol and the fine-step windows none of them changed between 1.35 and 3.04 us, and the second write at cycle 30 landed too. The cause is the solver, not the write. At the start of the write wbl_a dips to 0.18 V while the 16 cells that woke with q at 0 pull on it through their pass gates, and wwl undershoots to -0.14 V, and neither keeps a cell from writing.
+
+Clean-clone CI run
+------------------
+
+``bash .ci/run`` in a fresh clone, with an empty HOME and CI=true, took 89 minutes 42 seconds on 8 cores and met every row it could judge. Its only failure was the pending row of the function row, which it had been written before ss and ff were run and which no run then failed; that row is gone from ``signoff/pending``. Per point, over 32 draws, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ber
+     - Mean drop at sae
+     - Mean sense delay
+     - Lowest pair common mode at sae
+   * - tt, 1.8 V, 27 C
+     - 0
+     - 0.256 V
+     - 7.08 ns
+     - 1.160 V
+   * - tt extremes
+     - 0.39 to 0.59 %
+     - 0.201 to 0.306 V
+     - 6.43 to 8.55 ns
+     - 0.964 V
+   * - ss, 1.62 V, 0 C
+     - 0.20 %
+     - 0.263 V
+     - 12.10 ns
+     - 0.896 V
+   * - ss, other extremes
+     - 0.20 to 0.78 %
+     - 0.217 to 0.331 V
+     - 8.78 to 11.13 ns
+     - 1.072 V
+   * - ff, 1.98 V, 85 C
+     - 0.78 %
+     - 0.280 V
+     - 4.87 ns
+     - 1.346 V
+   * - ff, other extremes
+     - 0 to 1.95 %
+     - 0.184 to 0.286 V
+     - 4.59 to 5.91 ns
+     - 1.073 V
+
+The five draws that gave no sae in the first cut now fire well within the window. Their sense delays at tt are 6.12, 6.04, 7.84, 7.01 and 7.79 ns (seeds 11, 20, 27, 31 and 32), and at ss, 1.62 V, 0 C 10.44, 10.08, 13.37, 11.92 and 13.31 ns, with mean drops of 0.16 to 0.31 V.

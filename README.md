@@ -26,25 +26,29 @@ The read word line does not rise to the supply. Its high level (vrwl) is the gat
 
 ## Results
 
-Every figure comes from the schematic: no block is drawn yet, and the real-number model is not built. "CI clone run" is `bash .ci/run` in a fresh clone of this repository, stopped after its six macro runs and 193 of its 480 pair runs, because the pair bench then had a fault in its enrolment logic (since fixed); "sim" is `signoff sim signoff/wavid.toml BENCH` with the samples given. Seeds are signoff's fixed sample numbers.
+Every figure comes from the schematic: no block is drawn yet, and the real-number model is not built. "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, which took 89 minutes 42 seconds on 8 cores. "sim" is `signoff sim signoff/wavid.toml BENCH` with the samples given. Seeds are signoff's fixed sample numbers.
 
 | Row | Limit | Figure | Run | Status |
 | --- | --- | --- | --- | --- |
-| function_tt: wrong pattern bits, unresolved key bits, word-line faults at tt | 0 | 3 (seed 1) and 74 (seed 2) wrong test-pattern bits; no unresolved bit or word-line fault | CI clone run, macro, tt, 2 samples | missed, open |
-| function: the same at every corner | 0 | ss 2 (seed 1); ff 32 (seed 1) and 11 (seed 2) | CI clone run, macro | missed, open |
-| ber: raw bit error rate, every corner and extreme | 10 % | 0 to 0.2 % at the four tt extremes, 1.6 % and 0.45 % at ss, 0 C; 5 of 32 draws give no bits because sae never rises | CI clone run, pair, 27 to 31 draws a point | open |
-| ones: fraction of ones at tt | 0.40 to 0.60 | 0.53 over the draws that read | CI clone run, pair enrolment passes | open |
-| energy: read energy per bit at tt | 1 pJ | 0.66 to 0.77 pJ | sim read, tt, 4 samples | met on the schematic |
-| sleep: macro current with the header off, ff, 1.98 V, 85 C | 150 nA | 14.0 nA | sim sleep, ff | met |
-| cycle: one read cycle at ss, 1.62 V, 0 C | 200 ns | 16.8 to 40.5 ns | sim read, ss, 4 samples | met on the schematic |
+| function_tt: wrong pattern bits, unresolved key bits, word-line faults, sign errors and cell changes at tt | 0 | 0 and 0 (seeds 1 and 2) | CI clone run, macro, tt, 2 samples | met |
+| function: the same at every corner | 0 | 0 in all six runs (tt, ss, ff, seeds 1 and 2), with each seed reading the same key at all three corners | CI clone run, macro | met |
+| ber: raw bit error rate against the corner's enrolment, every corner and extreme | 10 % | 0 to 1.95 % (worst ff, 1.98 V, 0 C) | CI clone run, pair, 32 draws a point | met |
+| ber_stretch | 6 % | as above | CI clone run | met (stretch) |
+| ones: fraction of ones at tt | 0.40 to 0.60 | 0.500 | CI clone run, pair, 32 draws | met |
+| energy: read energy per bit at tt | 1 pJ | 0.49 to 0.52 pJ | CI clone run, read, 4 samples | met on the schematic |
+| sleep: macro current with the header off, ff, 1.98 V, 85 C | 150 nA | 14.0 nA | CI clone run, sleep | met |
+| cycle: one read cycle at ss, 1.62 V, 0 C | 200 ns | 11.2 to 13.3 ns | CI clone run, read, 4 samples | met on the schematic |
 | hd, response, agree | | not built | | open |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | open |
-| cell_sigma (stretch): RMS cell differential at sae | | 300 to 430 mV at tt and ss, where measured | CI clone run, pair | printed |
-| offset_sigma (stretch): comparator offset sigma | | 3.8 to 4.0 mV at tt, ss, ff | sim offset, 8 samples a corner | printed |
-| latch_hold (own): output bit lost between reads | 0 | 0 at tt, ss, ff | sim sense_hold | met |
-| read_current (own): read stack current at vrwl, nominal die | at least 200 nA | 894, 547, 1502 nA at tt, ss, ff | sim stack | met |
+| cell_sigma (stretch): RMS cell differential at sae | | 185.5, 213.7, 160.9 mV at tt, ss, ff | CI clone run, pair, 32 draws | printed |
+| offset_sigma (stretch): StrongARM offset sigma | | 4.15, 4.05, 3.96 mV at tt, ss, ff | CI clone run, offset, 32 draws | printed |
+| sense_ratio (goal): cell differential over offset | at least 3 | 40.6 (ff) | CI clone run | met |
+| latch_hold (own): output bit lost between reads | 0 | 0 at tt, ss, ff | CI clone run, sense_hold | met |
+| read_current (own): read stack current at vrwl, nominal die | at least 200 nA | 1254, 858, 1766 nA at tt, ss, ff | CI clone run, stack | met |
+| read_spread (own): ln-sigma of one stack's read current | at most 0.6 | 0.45, 0.51, 0.38 at tt, ss, ff | CI clone run, stack, 32 draws | met |
+| sense_spread (own): sigma/mean of the sense delay | at most 0.15 | 0.116, 0.130, 0.102 at tt, ss, ff | CI clone run, pair, 32 draws | met |
 
-`signoff/pending` lists every open row with its reason. The main open faults of the first cut are two. The test patterns read wrong with mismatch, most likely because all 256 cells are written at once while vvdd droops through the header. In 5 of 32 mismatch draws the sense delay outruns the high half, because the timing sink's own mismatch is not averaged.
+`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, the drawn core and the three planted faults that wait for them. The header fault (the header gate driver on vvdd) is caught by the sleep row. Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`).
 
 ## Ports
 
@@ -77,7 +81,7 @@ A key takes 92 cycles from the start edge: 8 to wake, 1 write, 80 reads, 1 to co
 
 ## Running
 
-Two commands set up and run everything on a machine with the tools below. The first runs the main job, the whole macro with its sequencer at typical for two mismatch draws (about 20 minutes), and prints the key that each reads. The second runs the project's own tests.
+Two commands set up and run everything on a machine with the tools below. The first runs the main job, the whole macro with its sequencer at typical for two mismatch draws (about 40 minutes), and prints the key that each reads. The second runs the project's own tests.
 
 ```
 make key
@@ -90,7 +94,7 @@ The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 w
 
 ## CPU time
 
-One pair run takes 29 s at a point that is itself the enrolment (1.8 V, 27 C) and about 50 s elsewhere, and one macro run 19 minutes at tt, each measured with `signoff sim` on an otherwise idle core. The locked rows imply 626 runs: 480 pair, 96 offset, 32 agree, 8 read, 6 macro, 3 model and 1 sleep. With offset at 4 s, read at 15 s, sleep at 42 s and the budgets of the plan for the benches not built yet (agree 30 s, model 60 s), that is about 30,400 s of CPU, or 63 minutes on 8 cores, against the plan's 30 and the 60 that calls for leaner benches. The pair bench's 0.5 ns step limit is what the comparator's decision needs (`doc/runs.rst`), and the macro bench already runs with looser steps and tolerances than the pair bench. In the CI clone run, six macro runs in parallel with pair runs took 30 to 45 minutes each, and the run had used 47 minutes when it was stopped with 193 of 480 pair runs started. A whole CI run has not been timed yet; from these figures it is expected to take about 80 minutes of its 120.
+The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. In the CI clone run the six macro runs started together and took 36 to 45 minutes each (ff fastest, ss slowest), and a pair run took about 65 s of CPU with the machine loaded (two passes of about 30 s, one at the point and one at the enrolment). The pair runs are 60 % of the CPU time. The whole run took 89 minutes 42 seconds, inside CI's 120 and above the 75 set for this stage and the 30 aimed at. Most time points now fall at the precharge and sense edges, where the truncation-error control holds steps of 0.02 to 0.1 ns, and not in the fine-step windows (`doc/runs.rst`).
 
 ## Files
 
@@ -98,7 +102,7 @@ One pair run takes 29 s at a point that is itself the enrolment (1.8 V, 27 C) an
 | --- | --- |
 | `spice/` | one block a file, hand-written on nfet_01v8 and pfet_01v8 |
 | `rtl/wavid_seq.sv` | sequencer |
-| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), with the post scripts of pair and macro |
+| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, and `pair_fixture.inc`, the column pair and shared blocks that the pair and pattern benches read |
 | `benches/blocks/` | block design benches, run by make and held to no row |
 | `signoff/` | `wavid.limits.toml` (locked), `wavid.toml` (cells, benches, faults) and `pending` |
 | `tests/` | tests of the post scripts; `tests/faults/` holds the planted faults |
