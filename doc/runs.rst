@@ -60,7 +60,7 @@ In the first-cut CI, tt seed 2 read neither the 0x5555 pattern nor the later key
 Clean-clone CI run
 ------------------
 
-``bash .ci/run`` in a fresh clone, with an empty HOME and CI=true, took 89 minutes 42 seconds on 8 cores and met every row it could judge. Its only failure was the pending row of the function row, which it had been written before ss and ff were run and which no run then failed; that row is gone from ``signoff/pending``. Per point, over 32 draws, on the schematic:
+``bash .ci/run`` in a fresh clone, with an empty HOME and CI=true, took 89 minutes 42 seconds on 8 cores and met every row it could judge. Its only failure was a stale pending row: the function row had been listed as open before the macro had run at ss and ff, and every macro run then printed 0 errors, so the row is no longer in ``signoff/pending``. Per point, over 32 draws, on the schematic:
 
 .. list-table::
    :header-rows: 1
