@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that the design or bench now carries.
+Each entry is a failure met while the design was built, with its cause and the fix that the design or bench now carries.
 
 Header leakage at ff
 --------------------
