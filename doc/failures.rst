@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix that the design or bench now carries.
+Each entry is a failure met while the design was built, with its cause and the fix that the design or bench now carries. Every figure comes from schematic runs.
 
 Header leakage at ff
 --------------------
