@@ -5,7 +5,7 @@ SAMPLES ?= 0
 BENCHES = pair offset read sleep macro
 BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range pattern
 
-.PHONY: all setup cosim test signoff key $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup cosim test signoff key layout $(BENCHES) $(BLOCK_BENCHES)
 
 all: cosim
 
@@ -34,3 +34,9 @@ $(BENCHES) $(BLOCK_BENCHES): setup cosim
 key: setup cosim
 	signoff sim $(CONFIG) macro --corner tt --samples 2
 	@grep -H '^key ' build/signoff/wavid.sim.macro/spec/macro/tt_sample_*/post.log
+
+layout: build/gds/wavid_core.gds
+
+build/gds/wavid_core.gds: layout/wavid_core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/wavid_core.py $@

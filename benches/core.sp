@@ -1,0 +1,89 @@
+wavid drawn column-pair core, one read cycle
+.include $ROOT/spice/wavid_core.spice
+
+* supply
+vsupply vvdd 0 {vdd}
+
+* write side idle: wwl low, write bitlines high
+vlow low 0 0
+rwwl low wwl 1k
+vhigh high 0 {vdd}
+rwbl_a high wbl_a 1k
+rwblb_a high wblb_a 1k
+rwbl_b high wbl_b 1k
+rwblb_b high wblb_b 1k
+
+* precharge while pch_in is low, from 1 ns to 21 ns, with 200 ps edges through 1 kohm
+vpch pch_source 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 21n 0 21.2n {vdd})
+rpch pch_source pch_in 1k
+
+* read word line at the bias level once precharge ends, then sae 15 ns later
+vrwl rwl_source 0 pwl(0 0 21.2n 0 21.4n 0.65)
+rrwl rwl_source rwl0 1k
+vsae sae_source 0 pwl(0 0 36.4n 0 36.6n {vdd})
+rsae sae_source sae_in 1k
+
+xcore rbl_a rbl_b wbl_a wblb_a wbl_b wblb_b wwl rwl0 pch_in sae_in dout vvdd 0 wavid_core
+
+* enable inputs and word line seen from the other seven pairs, dout into a flip-flop input
+cload_pch_in pch_in 0 18f
+cload_sae_in sae_in 0 18f
+cload_rwl0 rwl0 0 23.8f
+cload_dout dout 0 2f
+
+* rows 1 to 15 of each bitline, word lines low
+xload_a1 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a2 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a3 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a4 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a5 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a6 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a7 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a8 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a9 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a10 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a11 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a12 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a13 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a14 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_a15 wbl_a wblb_a wwl 0 rbl_a vvdd 0 wavid_cell
+xload_b1 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b2 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b3 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b4 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b5 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b6 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b7 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b8 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b9 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b10 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b11 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b12 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b13 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b14 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+xload_b15 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
+
+* cell a holds one and cell b zero, so rbl_a falls and dout must fall
+.ic v(xcore.xcell_a.q)={vdd} v(xcore.xcell_a.qb)=0 v(xcore.xcell_b.q)=0 v(xcore.xcell_b.qb)={vdd}
+* bitlines start fully discharged and the output latch starts at one
+.ic v(rbl_a)=0 v(rbl_b)=0 v(xcore.xsense.hold_a)=0
+* load cells hold zero so that their read stacks are off
+.ic v(xload_a1.q)=0 v(xload_a2.q)=0 v(xload_a3.q)=0 v(xload_a4.q)=0 v(xload_a5.q)=0
+.ic v(xload_a6.q)=0 v(xload_a7.q)=0 v(xload_a8.q)=0 v(xload_a9.q)=0 v(xload_a10.q)=0
+.ic v(xload_a11.q)=0 v(xload_a12.q)=0 v(xload_a13.q)=0 v(xload_a14.q)=0 v(xload_a15.q)=0
+.ic v(xload_b1.q)=0 v(xload_b2.q)=0 v(xload_b3.q)=0 v(xload_b4.q)=0 v(xload_b5.q)=0
+.ic v(xload_b6.q)=0 v(xload_b7.q)=0 v(xload_b8.q)=0 v(xload_b9.q)=0 v(xload_b10.q)=0
+.ic v(xload_b11.q)=0 v(xload_b12.q)=0 v(xload_b13.q)=0 v(xload_b14.q)=0 v(xload_b15.q)=0
+
+* gear with klu, because trapezoidal steps ring on the sense edges
+.option method=gear klu
+.tran 20p 60n 0 100p
+
+* cycle: from pch_in falling (precharge start) to dout within 10% of vss
+.meas tran precharge_start when v(pch_in)={vdd / 2} fall=1
+.meas tran dout_settled when v(dout)={0.1 * vdd} fall=1
+.meas tran cycle_ns param='(dout_settled - precharge_start) * 1e9'
+.meas tran rbl_a_sensed find v(rbl_a) at=36.4n
+.meas tran rbl_b_sensed find v(rbl_b) at=36.4n
+
+.end
