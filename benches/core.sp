@@ -1,5 +1,7 @@
 wavid drawn column-pair core, one read cycle
 .include $ROOT/spice/wavid_core.spice
+* rows 1 to 15 of the column are not drawn here and load the bitlines from the schematic
+.include $ROOT/spice/wavid_cell.spice
 
 * supply
 vsupply vvdd 0 {vdd}
@@ -17,10 +19,10 @@ rwblb_b high wblb_b 1k
 vpch pch_source 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 21n 0 21.2n {vdd})
 rpch pch_source pch_in 1k
 
-* read word line at the bias level once precharge ends, then sae 15 ns later
+* read word line at the bias level once precharge ends, then sae 30 ns later
 vrwl rwl_source 0 pwl(0 0 21.2n 0 21.4n 0.65)
 rrwl rwl_source rwl0 1k
-vsae sae_source 0 pwl(0 0 36.4n 0 36.6n {vdd})
+vsae sae_source 0 pwl(0 0 51.4n 0 51.6n {vdd})
 rsae sae_source sae_in 1k
 
 xcore rbl_a rbl_b wbl_a wblb_a wbl_b wblb_b wwl rwl0 pch_in sae_in dout vvdd 0 wavid_core
@@ -77,13 +79,13 @@ xload_b15 wbl_b wblb_b wwl 0 rbl_b vvdd 0 wavid_cell
 
 * gear with klu, because trapezoidal steps ring on the sense edges
 .option method=gear klu
-.tran 20p 60n 0 100p
+.tran 20p 70n 0 100p
 
 * cycle: from pch_in falling (precharge start) to dout within 10% of vss
 .meas tran precharge_start when v(pch_in)={vdd / 2} fall=1
 .meas tran dout_settled when v(dout)={0.1 * vdd} fall=1
 .meas tran cycle_ns param='(dout_settled - precharge_start) * 1e9'
-.meas tran rbl_a_sensed find v(rbl_a) at=36.4n
-.meas tran rbl_b_sensed find v(rbl_b) at=36.4n
+.meas tran rbl_a_sensed find v(rbl_a) at=51.4n
+.meas tran rbl_b_sensed find v(rbl_b) at=51.4n
 
 .end

@@ -231,11 +231,12 @@ for net in ("rbl_a", "rbl_b"):
     # the bitline risers keep 1.2 um from the capacitor plate
     wanted[net] = sign * max(abs(wanted[net]), 4.4)
 for sign in (-1, 1):
-    previous = 0.0
+    previous, previous_net = 0.0, "sae"
     for net in sorted((n for n in wanted if (wanted[n] < 0) == (sign < 0)), key=lambda n: abs(wanted[n])):
-        place = max(abs(wanted[net]), previous + LINE_PITCH)
+        clearance = 2 * LINE_PITCH if net.startswith("rbl") or previous_net.startswith("rbl") else LINE_PITCH
+        place = max(abs(wanted[net]), previous + clearance)
         riser[net] = snap(sign * place)
-        previous = place
+        previous, previous_net = place, net
 
 # track assignment, longest first, with a net and its mirror image on one track where they fit
 tracks = {"n": [], "p": []}
@@ -252,7 +253,7 @@ for row in ("n", "p"):
         xs = xs + ([riser[net]] if net in riser else [])
         spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
     for net in sorted(spans, key=lambda n: (-(spans[n][1] - spans[n][0]), n)):
-        if (row, net) in track_of:
+        if (row, net) in track_of or net in ("rbl_a", "rbl_b"):
             continue
         partner = mirror_name(net)
         group = [net]
@@ -268,22 +269,43 @@ for row in ("n", "p"):
                 break
 
 
-def track_y(row, net):
-    number = track_of[(row, net)]
+# the bitlines take the outermost tracks, each between two supply tracks, so that they couple alike
+shields = {"n": "vss", "p": "vvdd"}
+extra = {}
+for row in ("n", "p"):
+    first = len(tracks[row])
+    track_of[(row, "rbl_a")] = first + 1
+    track_of[(row, "rbl_b")] = first + 3
+    extra[row] = [first, first + 2, first + 4]
+    tracks[row] += [[]] * 5
+
+
+def track_y(row, net, number=None):
+    number = track_of[(row, net)] if number is None else number
     return YN - 1.0 - PITCH * number if row == "n" else YP + 1.0 + PITCH * number
+
+
+def all_tracks(row, net):
+    own = [track_of[(row, net)]]
+    return own + extra[row] if net == shields[row] else own
 
 
 for row in ("n", "p"):
     for net, xs in nets_by_row[row].items():
-        y = track_y(row, net)
         xs = xs + ([riser[net]] if net in riser else [])
-        box(top, "met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+        if net == shields[row]:
+            xs = [x for values in nets_by_row[row].values() for x in values]
+        for number in all_tracks(row, net):
+            y = track_y(row, net, number)
+            box(top, "met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
 
 for x, row, net, hook, cell in terminals:
-    y = track_y(row, net)
-    end = y - 0.16 if row == "n" else y + 0.16
+    numbers = all_tracks(row, net)
+    outer = track_y(row, net, max(numbers))
+    end = outer - 0.16 if row == "n" else outer + 0.16
     box(cell, "met1", x - STRAP / 2, hook, x + STRAP / 2, end)
-    square(cell, "via1", x, y, 0.15)
+    for number in numbers:
+        square(cell, "via1", x, track_y(row, net, number), 0.15)
 
 bottom = {net: track_y("n", net) for net in riser}
 upper = {net: track_y("p", net) for net in riser}
