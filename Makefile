@@ -1,13 +1,14 @@
 CONFIG ?= signoff/wavid.toml
 CORNER ?= tt
 SAMPLES ?= 0
+PYTHON_EXE ?= python3
 
 BENCHES = pair offset read sleep macro
 BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range pattern
 
 .PHONY: all setup cosim test signoff key layout $(BENCHES) $(BLOCK_BENCHES)
 
-all: cosim
+all: cosim layout
 
 setup:
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
