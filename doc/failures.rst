@@ -102,3 +102,8 @@ Node names in control loops
 ---------------------------
 
 ngspice takes a dot as part of a variable's name, so ``v(xmacro.xpair$&pair.rbl_a)`` expanded to ``v(xmacro.xpair)`` and the measure failed. The macro bench keeps the suffixes in set variables and joins them.
+
+Drawn core read too early
+-------------------------
+
+The core bench first fired sae 15 ns after the read word line, as the timing block does. On the extracted core the bitlines were then 71 mV apart near 1.67 V and the latch took the wrong value, while the schematic with the same timing had 196 mV and read correctly. The extracted bitlines carry about 26 fF of wiring each against the 4 fF estimate, and the pch_n edge couples both about 50 mV above vdd. Why 71 mV was decided the wrong way is not yet shown. The core bench now fires sae 30 ns after the word line (151 mV, read correctly), and the macro keeps the schematic core until the drawn bitlines are lighter.

@@ -102,3 +102,39 @@ Clean-clone CI run
      - 1.073 V
 
 The five draws that gave no sae in the first cut now fire well within the window. Their sense delays at tt are 6.12, 6.04, 7.84, 7.01 and 7.79 ns (seeds 11, 20, 27, 31 and 32), and at ss, 1.62 V, 0 C 10.44, 10.08, 13.37, 11.92 and 13.31 ns, with mean drops of 0.16 to 0.31 V.
+
+Shorter pair runs tried
+-----------------------
+
+One pass of the pair bench (tt, seed 1, the deck of the clean-clone CI run, run by hand with ``rusage``) took 4,374 accepted time points and 16,928 iterations, 23.4 s on an idle core. Of the time points, 62 % fall in the 21.6 ns window after each clock rise, about 150 a read, of which the breakpoint corners alone force about 100, and 20 % fall within 5 ns of the clock fall, where the precharge edge holds the truncation-error control to short steps. Two changes were run against the 0.1 ns reference of the two draws at ss, 1.62 V, 0 C described above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Time points, tt seed 1
+     - Bits against the reference (64)
+     - Largest step in the window
+   * - none (corners 0.9 ns apart, trtol 7)
+     - 4,374
+     - all equal
+     - about 0.48 ns
+   * - corners 1.08 ns apart, five sources
+     - 4,095
+     - all equal, differentials within 3.0 mV
+     - 0.57 ns
+   * - corners 1.08 ns apart and trtol=14
+     - 3,593
+     - 3 and 3 wrong, one with 91 mV between the bitlines
+     - not measured
+   * - trtol=14 alone
+     - not measured
+     - 2 of 32 wrong (seed 1)
+     - not measured
+
+Neither was kept. The looser truncation-error tolerance changed decisions with tens of mV at the inputs, and the wider spacing let steps inside the window exceed 0.5 ns for a saving of 6 %.
+
+Extracted core in the pair bench
+--------------------------------
+
+With ``wavid_core`` given its layout in a trial copy of ``signoff/wavid.toml``, the 4 fF read-bitline loads removed from ``wavid_column_pair`` and the .ic nodes renamed to the extracted names (``xpair.xcore.xcell_a_q``), ``signoff sim signoff/wavid.toml pair --corner tt --samples 2`` ran at the five tt points. Each read bitline carries 26.0 and 26.5 fF of drawn wiring (12.2 fF of it to vss, the rest to vvdd, the sense amplifier's tail, drain and latch nodes, pch_n and the other bitline). The mean drop at sae fell to 0.083 to 0.100 V at the nominal point, against about 0.25 V on the schematic, and 30 of the 32 nominal bits read one (ones 0.94 against 0.50 on the schematic over 32 draws). The extracted netlist draws other mismatch from the same seed, so the two are compared by their statistics only. The cause of the bias to one is not yet shown, so the benches keep the core's schematic.

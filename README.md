@@ -26,7 +26,7 @@ The read word line does not rise to the supply. Its high level (vrwl) is the gat
 
 ## Results
 
-Every figure comes from the schematic: no block is drawn yet, and the real-number model is not built. "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, which took 89 minutes 42 seconds on 8 cores. "sim" is `signoff sim signoff/wavid.toml BENCH` with the samples given. Seeds are signoff's fixed sample numbers.
+Every figure of `signoff/wavid.toml` comes from the schematic, and the real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`) and `signoff/core.toml` holds its extracted netlist to core_cycle, with DRC and LVS, but the pair, read and macro benches still simulate the core's schematic (see `signoff/pending`). "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, which took 89 minutes 42 seconds on 8 cores. "sim" is `signoff sim signoff/wavid.toml BENCH` with the samples given. Seeds are signoff's fixed sample numbers.
 
 | Row | Limit | Figure | Run | Status |
 | --- | --- | --- | --- | --- |
@@ -43,12 +43,13 @@ Every figure comes from the schematic: no block is drawn yet, and the real-numbe
 | cell_sigma (stretch): RMS cell differential at sae | | 185.5, 213.7, 160.9 mV at tt, ss, ff | CI clone run, pair, 32 draws | printed |
 | offset_sigma (stretch): StrongARM offset sigma | | 4.15, 4.05, 3.96 mV at tt, ss, ff | CI clone run, offset, 32 draws | printed |
 | sense_ratio (goal): cell differential over offset | at least 3 | 40.6 (ff) | CI clone run | met |
+| core_cycle: one read cycle of the drawn core alone at ss, 1.62 V, 0 C | 200 ns | 53.6 ns, with sae set by the bench 30 ns after the word line | `signoff run signoff/core.toml`, extracted (capacitance) | met |
 | latch_hold (own): output bit lost between reads | 0 | 0 at tt, ss, ff | CI clone run, sense_hold | met |
 | read_current (own): read stack current at vrwl, nominal die | at least 200 nA | 1254, 858, 1766 nA at tt, ss, ff | CI clone run, stack | met |
 | read_spread (own): ln-sigma of one stack's read current | at most 0.6 | 0.45, 0.51, 0.38 at tt, ss, ff | CI clone run, stack, 32 draws | met |
 | sense_spread (own): sigma/mean of the sense delay | at most 0.15 | 0.116, 0.130, 0.102 at tt, ss, ff | CI clone run, pair, 32 draws | met |
 
-`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, the drawn core and the three planted faults that wait for them. The header fault (the header gate driver on vvdd) is caught by the sleep row. Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`).
+`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, the switch of the pair, read and macro benches to the extracted core, and the two planted faults that wait for the model and the logic. The header fault (the header gate driver on vvdd) is caught by the sleep row, and the layout fault (the via at the foot of the rbl_b riser left out) by LVS. Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`).
 
 ## Ports
 
@@ -90,11 +91,11 @@ make test
 
 `bash .ci/run` is what CI runs: it installs what it needs, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Each bench also has its own target (`make pair CORNER=ss SAMPLES=4`).
 
-The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 with pytest, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row, cell or fault is still open it ends in SIGNOFF OPEN, and `signoff/pending` says what is open and why.
+The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 with pytest, GNU make, KLayout with its Python module, Magic and netgen, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row, cell or fault is still open it ends in SIGNOFF OPEN, and `signoff/pending` says what is open and why.
 
 ## CPU time
 
-The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. In the CI clone run the six macro runs started together and took 36 to 45 minutes each (ff fastest, ss slowest), and a pair run took about 65 s of CPU with the machine loaded (two passes of about 30 s, one at the point and one at the enrolment). The pair runs are 60 % of the CPU time. The whole run took 89 minutes 42 seconds, inside CI's 120 and above the 75 set for this stage and the 30 aimed at. Most time points now fall at the precharge and sense edges, where the truncation-error control holds steps of 0.02 to 0.1 ns, and not in the fine-step windows (`doc/runs.rst`).
+The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. In the CI clone run the six macro runs started together and took 36 to 45 minutes each (ff fastest, ss slowest), and a pair run took about 65 s of CPU with the machine loaded (two passes of about 30 s, one at the point and one at the enrolment). The pair runs are 60 % of the CPU time. The whole run took 89 minutes 42 seconds, inside CI's 120 and above the 75 set for this stage and the 30 aimed at. In one pass of the pair bench (tt, seed 1) 62 % of the 4,374 time points fall in the 21.6 ns fine-step window after each clock rise, where the breakpoints alone force about 100 of the 150 points a read, and 20 % fall within 5 ns of the clock fall, where the precharge edge holds the truncation-error control to short steps. Two ways to shorten the pair run were tried and dropped (`doc/runs.rst`).
 
 ## Files
 
@@ -104,6 +105,7 @@ The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for 
 | `rtl/wavid_seq.sv` | sequencer |
 | `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, and `pair_fixture.inc`, the column pair and shared blocks that the pair and pattern benches read |
 | `benches/blocks/` | block design benches, run by make and held to no row |
-| `signoff/` | `wavid.limits.toml` (locked), `wavid.toml` (cells, benches, faults) and `pending` |
+| `layout/` | `wavid_core.py`, which draws the column-pair core (`make layout` writes `build/gds/wavid_core.gds`), and `plot_core.py`, which made `doc/wavid_core_layout.png` |
+| `signoff/` | `wavid.limits.toml` and `core.limits.toml` (locked), `wavid.toml` (cells, benches, faults), `core.toml` (the drawn core) and `pending` |
 | `tests/` | tests of the post scripts; `tests/faults/` holds the planted faults |
 | `doc/` | design review, design failures and recorded runs |
