@@ -5,7 +5,7 @@ SAMPLES ?= 0
 BENCHES = pair offset read sleep macro
 BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range pattern
 
-.PHONY: all setup cosim test signoff key $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup cosim test signoff key crossings $(BENCHES) $(BLOCK_BENCHES)
 
 all: cosim
 
@@ -34,3 +34,12 @@ $(BENCHES) $(BLOCK_BENCHES): setup cosim
 key: setup cosim
 	signoff sim $(CONFIG) macro --corner tt --samples 2
 	@grep -H '^key ' build/signoff/wavid.sim.macro/spec/macro/tt_sample_*/post.log
+
+# every block bench once at the crossings of process, supply, temperature and passives
+CROSSINGS = ss_1v62_0c,ff_1v62_85c,ss_1v98_0c,sf_1v62_0c,fs_1v98_85c,ff_res_high,ss_res_low
+CROSSING_BLOCKS = write precharge header stack readpath sense_hold sense_range
+
+crossings: setup
+	signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/blocks
+	signoff sim benches/crossings.toml pattern --corner $(CROSSINGS) --samples 4 -j 2 --out build/crossings/pattern
+	signoff sim benches/crossings.toml pair --corner $(CROSSINGS) --samples 2 -j 2 --out build/crossings/pair

@@ -102,3 +102,751 @@ Clean-clone CI run
      - 1.073 V
 
 The five draws that gave no sae in the first cut now fire well within the window. Their sense delays at tt are 6.12, 6.04, 7.84, 7.01 and 7.79 ns (seeds 11, 20, 27, 31 and 32), and at ss, 1.62 V, 0 C 10.44, 10.08, 13.37, 11.92 and 13.31 ns, with mean drops of 0.16 to 0.31 V.
+
+Crossings
+---------
+
+The specification's supply and temperature ranges cross the process corners at points that the locked corners do not run. Every block bench was run once at seven such crossings, outside CI, with ``make crossings``. The target runs ``signoff sim`` on ``benches/crossings.toml``, a configuration of kind models that lists the same leaf blocks and benches as ``signoff/wavid.toml`` with corners of its own, so that CI, which runs only ``signoff/*.toml``, never runs them. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_1v62_0c
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_1v62_85c
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_1v98_0c
+     - ss
+     - 1.98 V
+     - 0 C
+     - high
+   * - sf_1v62_0c
+     - sf
+     - 1.62 V
+     - 0 C
+     - nominal
+   * - fs_1v98_85c
+     - fs
+     - 1.98 V
+     - 85 C
+     - nominal
+   * - ff_res_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+   * - ss_res_low
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+
+The first three keep the passives of the locked corner of the same process. ss_1v62_0c is the locked ss corner itself, and the pair bench at ss_1v62_0c, ff_1v62_85c and ss_1v98_0c repeats points that the ber row runs in CI.
+
+The seven block benches (write, precharge, header, stack, readpath, sense_hold and sense_range) run on the nominal die (``--samples 0``). The pattern bench runs four mismatch draws a crossing (seeds 1 to 4, 64 bits) and the pair bench two (seeds 1 and 2, 32 bits), each pair draw enrolled at 1.8 V and 27 C with the same process and passives. Seeds are signoff's fixed sample numbers. The whole target took 16 minutes 26 seconds of wall time and 32 minutes of CPU time, with two ngspice runs at a time.
+
+Where a row judges a figure, the table gives its limit: read_current for ``iread_na``, latch_hold for ``hold_errors`` and ber for the pair's ``ber``. The pattern's wrong bits, the write of every cell and the unaddressed word lines (under 0.1 vrwl) are held to what the function row counts in the macro. The header bench's ``current_na`` is held to the sleep row's 150 nA, which the specification states for the whole macro at ff, 1.98 V, 85 C, so at the other crossings it is a guide only. The sense_range bench puts a 20 mV input on the StrongARM at up to 14 common modes from 1.7 to 0.5 V, and its line gives the lowest level decided. The lowest pair common mode that the pattern bench met at sae is given beside it for comparison. Figures with no row are given as they were printed, and are not judged.
+
+No row was missed at any crossing, and no block stopped working. Every write landed in all 16 cells and held, every pattern draw read all 16 rows right, and every pair read resolved and agreed with its enrolment. The write bench contains no kit passive, and its figures at ss_res_low equal those at ss_1v62_0c. Three figures that no row judges moved far enough to note:
+
+- At ss_res_low the StrongARM did not decide the 20 mV input at common modes of 0.720, 0.670 and 0.568 V, and decided it at 0.774 V and above. At ss_1v62_0c it decided every level down to 0.680 V, and at ff_1v62_85c every level down to 0.682 V but not 0.578 V. For comparison, ``signoff sim signoff/wavid.toml readpath sense_range header --corner tt,ff --samples 0`` decided every level down to 0.633 V at tt and down to 0.722 V at ff (1.98 V, 85 C), where 0.670 V was not decided. The lowest pair common mode at sae at ss_res_low was 1.302 V in the pattern bench and 1.250 V in the pair bench.
+- At ss_res_low the pair's mean drop at sae was 0.162 and 0.191 V, under the 0.2 to 0.35 V budget that ``doc/design_review.rst`` gives for ss, 1.62 V, 0 C, with mean sense delays of 8.05 and 6.86 ns against 13.89 and 11.42 ns at ss_1v62_0c (seeds 1 and 2). Both draws read with no error. At ff_res_high the drop was 0.359 and 0.391 V.
+- In the header bench the 16 mA, 1 ns write pulse took vvdd down to 0.456 V at ss_res_low and 0.508 V at sf_1v62_0c, against 0.627 V at ss_1v62_0c and 1.094 V at tt. vvdd was within 0.3 mV of the supply 100 ns later at every crossing. The design sets no bound on the droop during a write. Note that the write bench feeds vvdd from a source with no header, so no block bench combines this droop with the write of the cells. The macro bench does, at the locked corners only.
+
+ss_1v62_0c
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 16 10
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - write
+     - written, held
+     - 16, 16
+     - 16, 16
+     - met
+   * - write
+     - write_ns
+     - 1.08 ns
+     - none
+     - not judged
+   * - precharge
+     - settle_ns
+     - 1.89 ns
+     - none
+     - not judged
+   * - header
+     - droop_mv, recovery_mv
+     - 41.9, -0.07 mV
+     - none
+     - not judged
+   * - header
+     - current_na
+     - 0.05 nA
+     - at most 150 nA
+     - met
+   * - stack
+     - iread_na
+     - 858 nA
+     - at least 200 nA
+     - met
+   * - readpath
+     - sense_delay_ns, rd_close_ns
+     - 10.37, 2.93 ns
+     - none
+     - not judged
+   * - readpath
+     - rwl_other_max_v
+     - 0.76 mV
+     - under 0.1 vrwl (71 mV)
+     - met
+   * - sense_hold
+     - hold_errors
+     - 0
+     - 0
+     - met
+   * - sense_range
+     - decided_* (20 mV input)
+     - decided down to 0.680 V, every level
+     - none
+     - not judged
+   * - pattern
+     - wrong_bits, 4 draws
+     - 0 of 64
+     - 0
+     - met
+   * - pattern
+     - weakest_mv
+     - 72.1 mV
+     - none
+     - not judged
+   * - pattern
+     - lowest pair common mode at sae
+     - 1.166 V
+     - none
+     - not judged
+   * - pair
+     - ber, 2 draws
+     - 0, 0
+     - at most 0.10
+     - met
+   * - pair
+     - sense_ns
+     - 13.89, 11.42 ns
+     - none
+     - not judged
+   * - pair
+     - drop_v
+     - 0.237, 0.278 V
+     - none
+     - not judged
+   * - pair
+     - dv_mv
+     - 254.4, 141.6 mV
+     - none
+     - not judged
+
+ff_1v62_85c
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 16 10
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - write
+     - written, held
+     - 16, 16
+     - 16, 16
+     - met
+   * - write
+     - write_ns
+     - 0.78 ns
+     - none
+     - not judged
+   * - precharge
+     - settle_ns
+     - 1.00 ns
+     - none
+     - not judged
+   * - header
+     - droop_mv, recovery_mv
+     - 35.4, -0.02 mV
+     - none
+     - not judged
+   * - header
+     - current_na
+     - 7.90 nA
+     - at most 150 nA
+     - met
+   * - stack
+     - iread_na
+     - 1197 nA
+     - at least 200 nA
+     - met
+   * - readpath
+     - sense_delay_ns, rd_close_ns
+     - 4.86, 0.62 ns
+     - none
+     - not judged
+   * - readpath
+     - rwl_other_max_v
+     - 0.55 mV
+     - under 0.1 vrwl (58 mV)
+     - met
+   * - sense_hold
+     - hold_errors
+     - 0
+     - 0
+     - met
+   * - sense_range
+     - decided_* (20 mV input)
+     - decided down to 0.682 V, not at 0.578 V
+     - none
+     - not judged
+   * - pattern
+     - wrong_bits, 4 draws
+     - 0 of 64
+     - 0
+     - met
+   * - pattern
+     - weakest_mv
+     - 70.3 mV
+     - none
+     - not judged
+   * - pattern
+     - lowest pair common mode at sae
+     - 1.346 V
+     - none
+     - not judged
+   * - pair
+     - ber, 2 draws
+     - 0, 0
+     - at most 0.10
+     - met
+   * - pair
+     - sense_ns
+     - 6.35, 5.32 ns
+     - none
+     - not judged
+   * - pair
+     - drop_v
+     - 0.172, 0.188 V
+     - none
+     - not judged
+   * - pair
+     - dv_mv
+     - 157.0, 84.6 mV
+     - none
+     - not judged
+
+ss_1v98_0c
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 16 10
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - write
+     - written, held
+     - 16, 16
+     - 16, 16
+     - met
+   * - write
+     - write_ns
+     - 0.75 ns
+     - none
+     - not judged
+   * - precharge
+     - settle_ns
+     - 1.50 ns
+     - none
+     - not judged
+   * - header
+     - droop_mv, recovery_mv
+     - 30.9, -0.01 mV
+     - none
+     - not judged
+   * - header
+     - current_na
+     - 0.07 nA
+     - at most 150 nA
+     - met
+   * - stack
+     - iread_na
+     - 1301 nA
+     - at least 200 nA
+     - met
+   * - readpath
+     - sense_delay_ns, rd_close_ns
+     - 7.80, 1.78 ns
+     - none
+     - not judged
+   * - readpath
+     - rwl_other_max_v
+     - 0.61 mV
+     - under 0.1 vrwl (73 mV)
+     - met
+   * - sense_hold
+     - hold_errors
+     - 0
+     - 0
+     - met
+   * - sense_range
+     - decided_* (20 mV input)
+     - decided down to 0.710 V, every level
+     - none
+     - not judged
+   * - pattern
+     - wrong_bits, 4 draws
+     - 0 of 64
+     - 0
+     - met
+   * - pattern
+     - weakest_mv
+     - 101.1 mV
+     - none
+     - not judged
+   * - pattern
+     - lowest pair common mode at sae
+     - 1.476 V
+     - none
+     - not judged
+   * - pair
+     - ber, 2 draws
+     - 0, 0
+     - at most 0.10
+     - met
+   * - pair
+     - sense_ns
+     - 10.03, 8.36 ns
+     - none
+     - not judged
+   * - pair
+     - drop_v
+     - 0.303, 0.352 V
+     - none
+     - not judged
+   * - pair
+     - dv_mv
+     - 285.7, 161.0 mV
+     - none
+     - not judged
+
+sf_1v62_0c
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 16 10
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - write
+     - written, held
+     - 16, 16
+     - 16, 16
+     - met
+   * - write
+     - write_ns
+     - 0.90 ns
+     - none
+     - not judged
+   * - precharge
+     - settle_ns
+     - 1.72 ns
+     - none
+     - not judged
+   * - header
+     - droop_mv, recovery_mv
+     - 42.4, 0.04 mV
+     - none
+     - not judged
+   * - header
+     - current_na
+     - 0.05 nA
+     - at most 150 nA
+     - met
+   * - stack
+     - iread_na
+     - 1102 nA
+     - at least 200 nA
+     - met
+   * - readpath
+     - sense_delay_ns, rd_close_ns
+     - 6.46, 1.51 ns
+     - none
+     - not judged
+   * - readpath
+     - rwl_other_max_v
+     - 0.48 mV
+     - under 0.1 vrwl (60 mV)
+     - met
+   * - sense_hold
+     - hold_errors
+     - 0
+     - 0
+     - met
+   * - sense_range
+     - decided_* (20 mV input)
+     - decided down to 0.614 V, every level
+     - none
+     - not judged
+   * - pattern
+     - wrong_bits, 4 draws
+     - 0 of 64
+     - 0
+     - met
+   * - pattern
+     - weakest_mv
+     - 70.7 mV
+     - none
+     - not judged
+   * - pattern
+     - lowest pair common mode at sae
+     - 1.220 V
+     - none
+     - not judged
+   * - pair
+     - ber, 2 draws
+     - 0, 0
+     - at most 0.10
+     - met
+   * - pair
+     - sense_ns
+     - 8.54, 7.17 ns
+     - none
+     - not judged
+   * - pair
+     - drop_v
+     - 0.218, 0.254 V
+     - none
+     - not judged
+   * - pair
+     - dv_mv
+     - 219.6, 121.0 mV
+     - none
+     - not judged
+
+fs_1v98_85c
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 16 10
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - write
+     - written, held
+     - 16, 16
+     - 16, 16
+     - met
+   * - write
+     - write_ns
+     - 0.71 ns
+     - none
+     - not judged
+   * - precharge
+     - settle_ns
+     - 1.03 ns
+     - none
+     - not judged
+   * - header
+     - droop_mv, recovery_mv
+     - 28.6, 0.00 mV
+     - none
+     - not judged
+   * - header
+     - current_na
+     - 5.63 nA
+     - at most 150 nA
+     - met
+   * - stack
+     - iread_na
+     - 1357 nA
+     - at least 200 nA
+     - met
+   * - readpath
+     - sense_delay_ns, rd_close_ns
+     - 7.08, 1.00 ns
+     - none
+     - not judged
+   * - readpath
+     - rwl_other_max_v
+     - 0.90 mV
+     - under 0.1 vrwl (70 mV)
+     - met
+   * - sense_hold
+     - hold_errors
+     - 0
+     - 0
+     - met
+   * - sense_range
+     - decided_* (20 mV input)
+     - decided down to 0.654 V, every level
+     - none
+     - not judged
+   * - pattern
+     - wrong_bits, 4 draws
+     - 0 of 64
+     - 0
+     - met
+   * - pattern
+     - weakest_mv
+     - 119.1 mV
+     - none
+     - not judged
+   * - pattern
+     - lowest pair common mode at sae
+     - 1.555 V
+     - none
+     - not judged
+   * - pair
+     - ber, 2 draws
+     - 0, 0
+     - at most 0.10
+     - met
+   * - pair
+     - sense_ns
+     - 8.93, 7.55 ns
+     - none
+     - not judged
+   * - pair
+     - drop_v
+     - 0.293, 0.325 V
+     - none
+     - not judged
+   * - pair
+     - dv_mv
+     - 238.4, 133.7 mV
+     - none
+     - not judged
+
+ff_res_high
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 16 10
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - write
+     - written, held
+     - 16, 16
+     - 16, 16
+     - met
+   * - write
+     - write_ns
+     - 0.60 ns
+     - none
+     - not judged
+   * - precharge
+     - settle_ns
+     - 1.06 ns
+     - none
+     - not judged
+   * - header
+     - droop_mv, recovery_mv
+     - 28.3, -0.00 mV
+     - none
+     - not judged
+   * - header
+     - current_na
+     - 13.45 nA
+     - at most 150 nA
+     - met
+   * - stack
+     - iread_na
+     - 1355 nA
+     - at least 200 nA
+     - met
+   * - readpath
+     - sense_delay_ns, rd_close_ns
+     - 7.92, 1.10 ns
+     - none
+     - not judged
+   * - readpath
+     - rwl_other_max_v
+     - 0.79 mV
+     - under 0.1 vrwl (58 mV)
+     - met
+   * - sense_hold
+     - hold_errors
+     - 0
+     - 0
+     - met
+   * - sense_range
+     - decided_* (20 mV input)
+     - decided down to 0.717 V, every level
+     - none
+     - not judged
+   * - pattern
+     - wrong_bits, 4 draws
+     - 0 of 64
+     - 0
+     - met
+   * - pattern
+     - weakest_mv
+     - 144.6 mV
+     - none
+     - not judged
+   * - pattern
+     - lowest pair common mode at sae
+     - 1.494 V
+     - none
+     - not judged
+   * - pair
+     - ber, 2 draws
+     - 0, 0
+     - at most 0.10
+     - met
+   * - pair
+     - sense_ns
+     - 9.93, 8.33 ns
+     - none
+     - not judged
+   * - pair
+     - drop_v
+     - 0.359, 0.391 V
+     - none
+     - not judged
+   * - pair
+     - dv_mv
+     - 271.5, 156.2 mV
+     - none
+     - not judged
+
+ss_res_low
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 16 10
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - write
+     - written, held
+     - 16, 16
+     - 16, 16
+     - met
+   * - write
+     - write_ns
+     - 1.08 ns
+     - none
+     - not judged
+   * - precharge
+     - settle_ns
+     - 1.55 ns
+     - none
+     - not judged
+   * - header
+     - droop_mv, recovery_mv
+     - 41.9, 0.28 mV
+     - none
+     - not judged
+   * - header
+     - current_na
+     - 0.05 nA
+     - at most 150 nA
+     - met
+   * - stack
+     - iread_na
+     - 1117 nA
+     - at least 200 nA
+     - met
+   * - readpath
+     - sense_delay_ns, rd_close_ns
+     - 5.97, 1.19 ns
+     - none
+     - not judged
+   * - readpath
+     - rwl_other_max_v
+     - 0.53 mV
+     - under 0.1 vrwl (72 mV)
+     - met
+   * - sense_hold
+     - hold_errors
+     - 0
+     - 0
+     - met
+   * - sense_range
+     - decided_* (20 mV input)
+     - decided down to 0.774 V, not at 0.720, 0.670, 0.568 V
+     - none
+     - not judged
+   * - pattern
+     - wrong_bits, 4 draws
+     - 0 of 64
+     - 0
+     - met
+   * - pattern
+     - weakest_mv
+     - 54.3 mV
+     - none
+     - not judged
+   * - pattern
+     - lowest pair common mode at sae
+     - 1.302 V
+     - none
+     - not judged
+   * - pair
+     - ber, 2 draws
+     - 0, 0
+     - at most 0.10
+     - met
+   * - pair
+     - sense_ns
+     - 8.05, 6.86 ns
+     - none
+     - not judged
+   * - pair
+     - drop_v
+     - 0.162, 0.191 V
+     - none
+     - not judged
+   * - pair
+     - dv_mv
+     - 178.1, 98.8 mV
+     - none
+     - not judged
+

@@ -48,7 +48,7 @@ Every figure comes from the schematic: no block is drawn yet, and the real-numbe
 | read_spread (own): ln-sigma of one stack's read current | at most 0.6 | 0.45, 0.51, 0.38 at tt, ss, ff | CI clone run, stack, 32 draws | met |
 | sense_spread (own): sigma/mean of the sense delay | at most 0.15 | 0.116, 0.130, 0.102 at tt, ss, ff | CI clone run, pair, 32 draws | met |
 
-`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, the drawn core and the three planted faults that wait for them. The header fault (the header gate driver on vvdd) is caught by the sleep row. Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`).
+`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, the drawn core and the three planted faults that wait for them. The header fault (the header gate driver on vvdd) is caught by the sleep row. Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`). `make crossings` runs every block bench once at seven crossings of process, supply, temperature and passives that the locked corners leave out (about 16 minutes on two cores), and no row was missed there.
 
 ## Ports
 
@@ -102,7 +102,7 @@ The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for 
 | --- | --- |
 | `spice/` | one block a file, hand-written on nfet_01v8 and pfet_01v8 |
 | `rtl/wavid_seq.sv` | sequencer |
-| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, and `pair_fixture.inc`, the column pair and shared blocks that the pair and pattern benches read |
+| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, `pair_fixture.inc`, the column pair and shared blocks that the pair and pattern benches read, and `crossings.toml`, the corners of `make crossings` |
 | `benches/blocks/` | block design benches, run by make and held to no row |
 | `signoff/` | `wavid.limits.toml` (locked), `wavid.toml` (cells, benches, faults) and `pending` |
 | `tests/` | tests of the post scripts; `tests/faults/` holds the planted faults |
