@@ -156,7 +156,7 @@ The first three keep the passives of the locked corner of the same process. ss_1
 
 The seven block benches (write, precharge, header, stack, readpath, sense_hold and sense_range) run on the nominal die (``--samples 0``). The pattern bench runs four mismatch draws a crossing (seeds 1 to 4, 64 bits) and the pair bench two (seeds 1 and 2, 32 bits), each pair draw enrolled at 1.8 V and 27 C with the same process and passives. Seeds are signoff's fixed sample numbers. The whole target took 16 minutes 26 seconds of wall time and 32 minutes of CPU time, with two ngspice runs at a time.
 
-Where a row judges a figure, the table gives its limit: read_current for ``iread_na``, latch_hold for ``hold_errors`` and ber for the pair's ``ber``. The pattern's wrong bits, the write of every cell and the unaddressed word lines (under 0.1 vrwl) are held to what the function row counts in the macro. The header bench's ``current_na`` is held to the sleep row's 150 nA, which the specification states for the whole macro at ff, 1.98 V, 85 C, so at the other crossings it is a guide only. The sense_range bench puts a 20 mV input on the StrongARM at up to 14 common modes from 1.7 to 0.5 V, and its line gives the lowest level decided. The lowest pair common mode that the pattern bench met at sae is given beside it for comparison. Figures with no row are given as they were printed, and are not judged.
+Where a row judges a figure, the table gives its limit: read_current for ``iread_na``, latch_hold for ``hold_errors`` and ber for the pair's ``ber``. The pattern's wrong bits, the write of every cell and the unaddressed word lines (under 0.1 vrwl) are held to what the function row counts in the macro. The header bench's ``current_na`` is held to the sleep row's 150 nA, which the specification states for the whole macro at ff, 1.98 V, 85 C, so at the other crossings it is a guide only. The sense_range bench puts a 20 mV input on the StrongARM at up to 14 common modes from 1.7 to 0.5 V, and its line gives the lowest level decided. For comparison, the pattern lines give the lowest pair common mode that the pattern bench met, taken where sae rises through 0.2 V. Figures with no row are given as they were printed, and are not judged.
 
 No row was missed at any crossing, and no block stopped working. Every write landed in all 16 cells and held, every pattern draw read all 16 rows right, and every pair read resolved and agreed with its enrolment. The write bench contains no kit passive, and its figures at ss_res_low equal those at ss_1v62_0c. Three figures that no row judges moved far enough to note:
 
