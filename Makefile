@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 BENCHES = pair offset read sleep macro
 BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range pattern
 
-.PHONY: all setup cosim test signoff key layout $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup cosim test signoff key layout crossings $(BENCHES) $(BLOCK_BENCHES)
 
 all: cosim layout
 
@@ -41,3 +41,12 @@ layout: build/gds/wavid_core.gds
 build/gds/wavid_core.gds: layout/wavid_core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/wavid_core.py $@
+
+# every block bench once at the crossings of process, supply, temperature and passives
+CROSSINGS = ss_1v62_0c,ff_1v62_85c,ss_1v98_0c,sf_1v62_0c,fs_1v98_85c,ff_res_high,ss_res_low
+CROSSING_BLOCKS = write precharge header stack readpath sense_hold sense_range
+
+crossings: setup
+	signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/blocks
+	signoff sim benches/crossings.toml pattern --corner $(CROSSINGS) --samples 4 -j 2 --out build/crossings/pattern
+	signoff sim benches/crossings.toml pair --corner $(CROSSINGS) --samples 2 -j 2 --out build/crossings/pair
