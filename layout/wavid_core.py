@@ -25,6 +25,8 @@ YN = 0.0           # nmos diffusions rest on this line
 YP = 5.0           # pmos diffusions hang from this line
 PAD = 0.45         # gate contact centre from the diffusion edge
 BITLINE = 40.0     # 16 cell pitches of 2.5 um
+CLEAR = 1.5        # bitline spacing to other tracks and risers
+SPLIT = 0.8        # a to b bitline track spacing
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -124,8 +126,6 @@ def half(side, enable):
         (0.42, 0.15, ["wbl_a", "wwl", "q_a"]),
         (0.64, 0.15, ["q_a", "qb_a", "vss", "q_a", "qb_a"]),
         (0.42, 0.15, ["wblb_a", "wwl", "qb_a"]),
-        (0.84, 0.15, ["mid_a", "q_a", "vss"]),
-        (0.42, 0.3, ["rbl_a", "rwl0", "mid_a"]),
         (None, None, ["vss"]),
         (0.42, 0.15, [inner, source, "vss"]),
         (1.0, 0.15, [driven, inner, "vss"]),
@@ -136,6 +136,9 @@ def half(side, enable):
         (0.42, 0.5, ["drain_a", "win_a", "tail"]),
         (2.0, 0.3, ["drain_a", "latch_b", "latch_a", "latch_b", "drain_a"]),
         (2.0, 0.15, ["vss", "sae", "tail"]),
+        (None, None, ["vss"]),
+        (0.84, 0.15, ["mid_a", "q_a", "vss"]),
+        (0.42, 0.3, ["rbl_a", "rwl0", "mid_a"]),
     ]
     p_row = [
         (None, None, ["vvdd"]),
@@ -219,24 +222,25 @@ def mirror_name(net):
 
 
 # the sae riser carries both lift capacitors, so it runs up the axis
+# each bitline riser stands on the outermost bitline terminal, and other risers keep CLEAR from it
 riser = {"sae": 0.0}
+for net in ("rbl_a", "rbl_b"):
+    xs = nets_by_row["n"][net] + nets_by_row["p"][net]
+    riser[net] = max(xs, key=abs)
 wanted = {}
 for net in both:
-    if net == "sae":
+    if net in riser:
         continue
     xs = nets_by_row["n"][net] + nets_by_row["p"][net]
     wanted[net] = sum(xs) / len(xs)
-for net in ("rbl_a", "rbl_b"):
-    sign = -1 if wanted[net] < 0 else 1
-    # the bitline risers keep 1.2 um from the capacitor plate
-    wanted[net] = sign * max(abs(wanted[net]), 4.4)
-for sign in (-1, 1):
-    previous, previous_net = 0.0, "sae"
+for sign, bitline in ((-1, "rbl_a"), (1, "rbl_b")):
+    previous = 0.0
     for net in sorted((n for n in wanted if (wanted[n] < 0) == (sign < 0)), key=lambda n: abs(wanted[n])):
-        clearance = 2 * LINE_PITCH if net.startswith("rbl") or previous_net.startswith("rbl") else LINE_PITCH
-        place = max(abs(wanted[net]), previous + clearance)
+        place = max(abs(wanted[net]), previous + LINE_PITCH)
+        if abs(place - abs(riser[bitline])) < CLEAR:
+            place = abs(riser[bitline]) + CLEAR
         riser[net] = snap(sign * place)
-        previous, previous_net = place, net
+        previous = place
 
 # track assignment, longest first, with a net and its mirror image on one track where they fit
 tracks = {"n": [], "p": []}
@@ -269,56 +273,44 @@ for row in ("n", "p"):
                 break
 
 
-# the bitlines take the outermost tracks, each between two supply tracks, so that they couple alike
-shields = {"n": "vss", "p": "vvdd"}
-extra = {}
-for row in ("n", "p"):
-    first = len(tracks[row])
-    track_of[(row, "rbl_a")] = first + 1
-    track_of[(row, "rbl_b")] = first + 3
-    extra[row] = [first, first + 2, first + 4]
-    tracks[row] += [[]] * 5
+# the bitlines take the innermost tracks, clear of other tracks, so that the gate straps stay short
+# the a and b tracks are mirror images and differ only in depth
+def track_y(row, net):
+    if net in ("rbl_a", "rbl_b"):
+        depth = SPLIT if (row, net) == ("n", "rbl_b") else 0.0
+        return YN - 1.0 - depth if row == "n" else YP + 1.0
+    offset = SPLIT + CLEAR if row == "n" else CLEAR
+    number = track_of[(row, net)]
+    return YN - 1.0 - offset - PITCH * number if row == "n" else YP + 1.0 + offset + PITCH * number
 
 
-def track_y(row, net, number=None):
-    number = track_of[(row, net)] if number is None else number
-    return YN - 1.0 - PITCH * number if row == "n" else YP + 1.0 + PITCH * number
-
-
-def all_tracks(row, net):
-    own = [track_of[(row, net)]]
-    return own + extra[row] if net == shields[row] else own
-
-
+deepest = track_y("n", "rbl_b")
 for row in ("n", "p"):
     for net, xs in nets_by_row[row].items():
         xs = xs + ([riser[net]] if net in riser else [])
-        if net == shields[row]:
-            xs = [x for values in nets_by_row[row].values() for x in values]
-        for number in all_tracks(row, net):
-            y = track_y(row, net, number)
-            box(top, "met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+        y = track_y(row, net)
+        box(top, "met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
 
+# bitline straps and risers all reach the deeper bitline track, so that both bitlines carry the same metal
 for x, row, net, hook, cell in terminals:
-    numbers = all_tracks(row, net)
-    outer = track_y(row, net, max(numbers))
+    outer = deepest if (row, net) in (("n", "rbl_a"), ("n", "rbl_b")) else track_y(row, net)
     end = outer - 0.16 if row == "n" else outer + 0.16
     box(cell, "met1", x - STRAP / 2, hook, x + STRAP / 2, end)
-    for number in numbers:
-        square(cell, "via1", x, track_y(row, net, number), 0.15)
+    square(cell, "via1", x, track_y(row, net), 0.15)
 
 bottom = {net: track_y("n", net) for net in riser}
 upper = {net: track_y("p", net) for net in riser}
 for net, x in riser.items():
     y1, y2 = bottom[net], upper[net]
     if net in ("rbl_a", "rbl_b"):
+        y1 = deepest
         y2 = y1 + BITLINE - 0.2
     box(top, "met3", x - LINE / 2, y1 - 0.2, x + LINE / 2, y2 + 0.2)
     for y in (bottom[net], upper[net]):
         square(top, "via2", x, y, 0.2)
 
 # lift capacitors, bottom plate on sae and top plate to each bitline
-channel_top = YP + 1.0 + PITCH * (len(tracks["p"]) - 1) + TRACK / 2
+channel_top = YP + 1.0 + CLEAR + PITCH * (len(tracks["p"]) - 1) + TRACK / 2
 plate_y = snap(channel_top + 2.0)
 box(top, "met3", -2.44, plate_y, 2.44, plate_y + 1.68)
 box(top, "met3", -LINE / 2, upper["sae"], LINE / 2, plate_y + 0.5)
@@ -341,7 +333,7 @@ for net in ("wbl_a", "wblb_a", "wbl_b", "wblb_b", "wwl", "rwl0", "pch_in", "sae_
 xs = nets_by_row["p"]["vvdd"]
 top.shapes(index["met2.label"]).insert(db.DText("vvdd", db.DTrans(db.DVector(min(xs), track_y("p", "vvdd")))))
 for net in ("rbl_a", "rbl_b"):
-    top.shapes(index["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(riser[net], bottom[net] + BITLINE - 0.5))))
+    top.shapes(index["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(riser[net], deepest + BITLINE - 0.5))))
 
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}")
