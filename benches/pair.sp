@@ -49,7 +49,7 @@ while pass < passes
     reset
     option temp=27
   end
-  tran 0.5n 1.62u 0 2n
+  tran 0.5n 1.62u 0 5n
   let point_temp = 27 + (v(thermometer)[0] - 1) / 1e-3
   let point_vdd = v(vdd)[0]
   let nominal = (pass eq 0) & (abs(point_temp - 27) lt 0.5) & (abs(point_vdd - 1.8) lt 1e-3)

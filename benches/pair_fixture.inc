@@ -78,7 +78,7 @@ xn q d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 * fine steps from each clock rise past the latest sae and latch
 * ngspice cuts the step to a tenth of the gap after each breakpoint, so pulse corners 0.9 ns apart
 * hold the steps under 0.5 ns for 21.6 ns after the rise. Every sae must come by 18.6 ns, so that its
-* latch falls inside. Elsewhere steps may grow to 2 ns.
+* latch falls inside. Elsewhere the pair bench lets steps grow to 5 ns.
 .param fine_spacing = 0.9n
 vfine0 fine0 0 pulse(0 1 {50n + 0 * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine1 fine1 0 pulse(0 1 {50n + 1 * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
