@@ -117,18 +117,19 @@ def tap(name, row, x, net):
 
 
 # placement, outer edge to the axis, drawn for the a half
+# the enable drivers sit at the outer edge, away from the sense nets, because sae_n and sae_in switch on the b side only
 # the b half is its mirror image with a and b exchanged, and carries the sense enable path in place of the precharge one
 def half(side, enable):
     inner, driven, source = enable
     out = "dout" if side == "a" else "qb"
     n_row = [
         (None, None, ["vss"]),
+        (0.42, 0.15, [inner, source, "vss"]),
+        (1.0, 0.15, [driven, inner, "vss"]),
+        (None, None, ["vss"]),
         (0.42, 0.15, ["wbl_a", "wwl", "q_a"]),
         (0.64, 0.15, ["q_a", "qb_a", "vss", "q_a", "qb_a"]),
         (0.42, 0.15, ["wblb_a", "wwl", "qb_a"]),
-        (None, None, ["vss"]),
-        (0.42, 0.15, [inner, source, "vss"]),
-        (1.0, 0.15, [driven, inner, "vss"]),
         (0.42, 0.15, ["win_a", "latch_a", "vss"]),
         (0.42, 0.15, ["hold_a", "win_a", "vss", "hold_b", "hold_a"]),
         (0.42, 0.15, [out, "hold_a", "vss"]),
@@ -142,9 +143,10 @@ def half(side, enable):
     ]
     p_row = [
         (None, None, ["vvdd"]),
-        (0.42, 0.15, ["q_a", "qb_a", "vvdd", "q_a", "qb_a"]),
         (0.84, 0.15, [inner, source, "vvdd"]),
         (2.0, 0.15, [driven, inner, "vvdd"]),
+        (None, None, ["vvdd"]),
+        (0.42, 0.15, ["q_a", "qb_a", "vvdd", "q_a", "qb_a"]),
         (None, None, ["vvdd"]),
         (0.84, 0.15, ["win_a", "latch_a", "vvdd"]),
         (1.26, 0.15, ["vvdd", "win_a", "stack_a", "hold_b", "hold_a"]),
@@ -211,6 +213,7 @@ nets_by_row = {"n": {}, "p": {}}
 for x, row, net, hook, cell in terminals:
     nets_by_row[row].setdefault(net, []).append(x)
 both = sorted(set(nets_by_row["n"]) & set(nets_by_row["p"]))
+SUPPLY = {"n": "vss", "p": "vvdd"}
 
 
 def mirror_name(net):
@@ -218,99 +221,152 @@ def mirror_name(net):
         return net[:-2] + "_b"
     if net.endswith("_b"):
         return net[:-2] + "_a"
-    return {"dout": "qb", "qb": "dout"}.get(net, net)
+    pairs = {"dout": "qb", "pch": "sae_n", "pch_in": "sae_in"}
+    pairs.update({b: a for a, b in pairs.items()})
+    return pairs.get(net, net)
 
 
-# the sae riser carries both lift capacitors, so it runs up the axis
-# each bitline riser stands on the outermost bitline terminal, and other risers keep CLEAR from it
-riser = {"sae": 0.0}
-for net in ("rbl_a", "rbl_b"):
-    xs = nets_by_row["n"][net] + nets_by_row["p"][net]
-    riser[net] = max(xs, key=abs)
-wanted = {}
-for net in both:
-    if net in riser:
-        continue
-    xs = nets_by_row["n"][net] + nets_by_row["p"][net]
-    wanted[net] = sum(xs) / len(xs)
-for sign, bitline in ((-1, "rbl_a"), (1, "rbl_b")):
-    previous = 0.0
-    for net in sorted((n for n in wanted if (wanted[n] < 0) == (sign < 0)), key=lambda n: abs(wanted[n])):
-        place = max(abs(wanted[net]), previous + LINE_PITCH)
-        if abs(place - abs(riser[bitline])) < CLEAR:
-            place = abs(riser[bitline]) + CLEAR
-        riser[net] = snap(sign * place)
-        previous = place
+def mirrored(span):
+    return (-span[1], -span[0])
 
-# track assignment, longest first, with a net and its mirror image on one track where they fit
-tracks = {"n": [], "p": []}
-track_of = {}
+
+def union(first, second):
+    return (min(first[0], second[0]), max(first[1], second[1]))
 
 
 def apart(first, second):
     return first[1] + 0.4 < second[0] or second[1] + 0.4 < first[0]
 
 
+# the sae riser carries both lift capacitors, so it runs up the axis
+# each bitline riser stands on the outermost bitline terminal, and other risers keep CLEAR from it
+# risers are placed on the a side and mirrored, so pch_n gets one on each side
+riser = {"sae": [0.0]}
+for net in ("rbl_a", "rbl_b"):
+    xs = nets_by_row["n"][net] + nets_by_row["p"][net]
+    riser[net] = [max(xs, key=abs)]
+wanted = {}
+for net in both:
+    if net in riser:
+        continue
+    xs = nets_by_row["n"][net] + nets_by_row["p"][net]
+    if mirror_name(net) == net:
+        wanted[net] = sum(x for x in xs if x < 0) / len([x for x in xs if x < 0])
+    elif sum(xs) < 0:
+        wanted[net] = sum(xs) / len(xs)
+previous = 0.0
+for net in sorted(wanted, key=lambda n: abs(wanted[n])):
+    place = max(abs(wanted[net]), previous + LINE_PITCH)
+    if abs(place - abs(riser["rbl_a"][0])) < CLEAR:
+        place = abs(riser["rbl_a"][0]) + CLEAR
+    place = snap(place)
+    partner = mirror_name(net)
+    riser[net] = [-place] + ([place] if partner == net else [])
+    if partner != net:
+        riser[partner] = [place]
+    previous = place
+
+# every track is its own mirror image: a net and its partner share a track where they are apart,
+# and pairs that cross the axis take two tracks between supply shields, so both see the same neighbours
+spans = {"n": {}, "p": {}}
 for row in ("n", "p"):
-    spans = {}
     for net, xs in nets_by_row[row].items():
-        xs = xs + ([riser[net]] if net in riser else [])
-        spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
-    for net in sorted(spans, key=lambda n: (-(spans[n][1] - spans[n][0]), n)):
-        if (row, net) in track_of or net in ("rbl_a", "rbl_b"):
+        xs = xs + riser.get(net, [])
+        spans[row][net] = (min(xs) - 0.2, max(xs) + 0.2)
+    for net in list(spans[row]):
+        partner = mirror_name(net)
+        if partner in spans[row]:
+            spans[row][net] = union(spans[row][net], mirrored(spans[row][partner]))
+
+tracks = {"n": [], "p": []}
+track_of = {}
+deeper = {}
+for row in ("n", "p"):
+    supply = SUPPLY[row]
+    crossing = sorted(net for net in spans[row] if net.endswith("_a") and not net.startswith("rbl")
+                      and mirror_name(net) in spans[row]
+                      and not apart(spans[row][net], spans[row][mirror_name(net)]))
+    track_of[(row, supply)] = []
+    for net in crossing:
+        partner = mirror_name(net)
+        for name in (supply, net, partner):
+            tracks[row].append([spans[row][supply if name == supply else name]])
+            track_of.setdefault((row, name), []).append(len(tracks[row]) - 1)
+        deeper[(row, net)] = deeper[(row, partner)] = len(tracks[row]) - 1
+    tracks[row].append([spans[row][supply]])
+    track_of[(row, supply)].append(len(tracks[row]) - 1)
+    shared = len(tracks[row])
+
+    rest = [n for n in spans[row] if (row, n) not in track_of and not n.startswith("rbl")]
+    for net in sorted(rest, key=lambda n: (-(spans[row][n][1] - spans[row][n][0]), n)):
+        if (row, net) in track_of:
             continue
         partner = mirror_name(net)
-        group = [net]
-        if partner != net and partner in spans and (row, partner) not in track_of and apart(spans[net], spans[partner]):
-            group.append(partner)
-        for number in range(len(tracks[row]) + 1):
+        group = [net] + ([partner] if partner != net and partner in spans[row] else [])
+        for number in range(shared, len(tracks[row]) + 1):
             if number == len(tracks[row]):
                 tracks[row].append([])
-            if all(apart(spans[g], taken) for g in group for taken in tracks[row][number]):
+            if all(apart(spans[row][g], taken) for g in group for taken in tracks[row][number]):
                 for g in group:
-                    tracks[row][number].append(spans[g])
-                    track_of[(row, g)] = number
+                    tracks[row][number].append(spans[row][g])
+                    track_of[(row, g)] = [number]
                 break
 
 
 # the bitlines take the innermost tracks, clear of other tracks, so that the gate straps stay short
 # the a and b tracks are mirror images and differ only in depth
-def track_y(row, net):
+def depth_y(row, number):
+    if row == "n":
+        return YN - 1.0 - SPLIT - CLEAR - PITCH * number
+    return YP + 1.0 + CLEAR + PITCH * number
+
+
+def track_ys(row, net):
     if net in ("rbl_a", "rbl_b"):
         depth = SPLIT if (row, net) == ("n", "rbl_b") else 0.0
-        return YN - 1.0 - depth if row == "n" else YP + 1.0
-    offset = SPLIT + CLEAR if row == "n" else CLEAR
-    number = track_of[(row, net)]
-    return YN - 1.0 - offset - PITCH * number if row == "n" else YP + 1.0 + offset + PITCH * number
+        return [YN - 1.0 - depth if row == "n" else YP + 1.0]
+    return [depth_y(row, number) for number in track_of[(row, net)]]
+
+
+def track_y(row, net):
+    return track_ys(row, net)[0]
 
 
 deepest = track_y("n", "rbl_b")
 for row in ("n", "p"):
-    for net, xs in nets_by_row[row].items():
-        xs = xs + ([riser[net]] if net in riser else [])
-        y = track_y(row, net)
-        box(top, "met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+    for net in nets_by_row[row]:
+        low, high = spans[row][net]
+        for y in track_ys(row, net):
+            box(top, "met2", low, y - TRACK / 2, high, y + TRACK / 2)
 
-# bitline straps and risers all reach the deeper bitline track, so that both bitlines carry the same metal
+# straps of a crossing pair, and of both bitlines, all reach the deeper track of the two, so that both carry the same metal
 for x, row, net, hook, cell in terminals:
-    outer = deepest if (row, net) in (("n", "rbl_a"), ("n", "rbl_b")) else track_y(row, net)
+    ys = track_ys(row, net)
+    if (row, net) in (("n", "rbl_a"), ("n", "rbl_b")):
+        outer = deepest
+    elif (row, net) in deeper:
+        outer = depth_y(row, deeper[(row, net)])
+    else:
+        outer = min(ys) if row == "n" else max(ys)
     end = outer - 0.16 if row == "n" else outer + 0.16
     box(cell, "met1", x - STRAP / 2, hook, x + STRAP / 2, end)
-    square(cell, "via1", x, track_y(row, net), 0.15)
+    for y in ys:
+        square(cell, "via1", x, y, 0.15)
 
 bottom = {net: track_y("n", net) for net in riser}
 upper = {net: track_y("p", net) for net in riser}
-for net, x in riser.items():
-    y1, y2 = bottom[net], upper[net]
-    if net in ("rbl_a", "rbl_b"):
-        y1 = deepest
-        y2 = y1 + BITLINE - 0.2
-    box(top, "met3", x - LINE / 2, y1 - 0.2, x + LINE / 2, y2 + 0.2)
-    for y in (bottom[net], upper[net]):
-        square(top, "via2", x, y, 0.2)
+for net, xs in riser.items():
+    for x in xs:
+        y1, y2 = bottom[net], upper[net]
+        if net in ("rbl_a", "rbl_b"):
+            y1 = deepest
+            y2 = y1 + BITLINE - 0.2
+        box(top, "met3", x - LINE / 2, y1 - 0.2, x + LINE / 2, y2 + 0.2)
+        for y in (bottom[net], upper[net]):
+            square(top, "via2", x, y, 0.2)
 
 # lift capacitors, bottom plate on sae and top plate to each bitline
-channel_top = YP + 1.0 + CLEAR + PITCH * (len(tracks["p"]) - 1) + TRACK / 2
+channel_top = depth_y("p", len(tracks["p"]) - 1) + TRACK / 2
 plate_y = snap(channel_top + 2.0)
 box(top, "met3", -2.44, plate_y, 2.44, plate_y + 1.68)
 box(top, "met3", -LINE / 2, upper["sae"], LINE / 2, plate_y + 0.5)
@@ -321,9 +377,9 @@ for sign, net in ((-1, "rbl_a"), (1, "rbl_b")):
         for dy in (-0.2, 0.2):
             square(top, "via3", cx + dx, cy + dy, 0.2)
     box(top, "met4", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
-    box(top, "met4", min(cx, riser[net]), cy - 0.25, max(cx, riser[net]), cy + 0.25)
-    box(top, "met4", riser[net] - 0.25, cy - 0.25, riser[net] + 0.25, cy + 0.25)
-    square(top, "via3", riser[net], cy, 0.2)
+    box(top, "met4", min(cx, riser[net][0]), cy - 0.25, max(cx, riser[net][0]), cy + 0.25)
+    box(top, "met4", riser[net][0] - 0.25, cy - 0.25, riser[net][0] + 0.25, cy + 0.25)
+    square(top, "via3", riser[net][0], cy, 0.2)
 
 # port labels
 for net in ("wbl_a", "wblb_a", "wbl_b", "wblb_b", "wwl", "rwl0", "pch_in", "sae_in", "dout", "vss"):
@@ -333,7 +389,7 @@ for net in ("wbl_a", "wblb_a", "wbl_b", "wblb_b", "wwl", "rwl0", "pch_in", "sae_
 xs = nets_by_row["p"]["vvdd"]
 top.shapes(index["met2.label"]).insert(db.DText("vvdd", db.DTrans(db.DVector(min(xs), track_y("p", "vvdd")))))
 for net in ("rbl_a", "rbl_b"):
-    top.shapes(index["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(riser[net], deepest + BITLINE - 0.5))))
+    top.shapes(index["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(riser[net][0], deepest + BITLINE - 0.5))))
 
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}")
