@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was built, with its cause and the fix that the design or bench now carries. Every figure comes from schematic runs.
+Each entry is a failure met while the design was built, with its cause and the fix that the design or bench now carries. Every figure comes from schematic runs unless an entry names the extracted core.
 
 Header leakage at ff
 --------------------
@@ -107,3 +107,8 @@ Drawn core read too early
 -------------------------
 
 The core bench first fired sae 15 ns after the read word line, as the timing block does. On the extracted core the bitlines were then 71 mV apart near 1.67 V and the latch took the wrong value, while the schematic with the same timing had 196 mV and read correctly. The extracted bitlines carry about 26 fF of wiring each against the 4 fF estimate, and the pch_n edge couples both about 50 mV above vdd. Why 71 mV was decided the wrong way is not yet shown. The core bench now fires sae 30 ns after the word line (151 mV, read correctly), and the macro keeps the schematic core until the drawn bitlines are lighter.
+
+Sense offset of the drawn core
+------------------------------
+
+On the extracted core with no mismatch, dout flipped at an input difference (rbl_a - rbl_b at sae) of -85 mV, against 0.0 to 0.3 mV on the schematic, and pair runs read one on rows where rbl_a was the lower bitline by up to 86 mV. Deleting capacitors from a copy of the extracted netlist showed the cause. The sae route coupled 5.0 fF onto latch_b and 1.2 fF onto latch_a, which moved the flip point 190 mV toward one, while rwl0, pch_n and cell a's q, routed beside drain_a and the a-side latch and hold nets only, pulled it 76 mV back. Every routing track now holds a mirror image of itself, the drain, latch and hold pairs that cross the axis sit on adjacent tracks between supply shields, and the enable drivers are placed at the outer edges, which leaves a flip point of +2.8 mV.

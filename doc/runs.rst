@@ -139,6 +139,35 @@ Extracted core in the pair bench
 
 With ``wavid_core`` given its layout in a trial copy of ``signoff/wavid.toml``, the 4 fF read-bitline loads removed from ``wavid_column_pair`` and the .ic nodes renamed to the extracted names (``xpair.xcore.xcell_a_q``), ``signoff sim signoff/wavid.toml pair --corner tt --samples 2`` ran at the five tt points. Each read bitline carries 26.0 and 26.5 fF of drawn wiring (12.2 fF of it to vss, the rest to vvdd, the sense amplifier's tail, drain and latch nodes, pch_n and the other bitline). The mean drop at sae fell to 0.083 to 0.100 V at the nominal point, against about 0.25 V on the schematic, and 30 of the 32 nominal bits read one (ones 0.94 against 0.50 on the schematic over 32 draws). The extracted netlist draws other mismatch from the same seed, so the two are compared by their statistics only. The cause of the bias to one is not yet shown, so the benches keep the core's schematic.
 
+Sense offset of the extracted core
+----------------------------------
+
+The offset was measured on the nominal die (tt, 1.8 V, 27 C, no mismatch) with the core bench's stimulus and loads. Both cells hold zero, so their read stacks are off, and each bitline is pulled through its own 100 kohm resistor to 1.62 V plus or minus half a difference, which settles before sae at 51.4 ns. A bisection on the difference finds where dout flips to within 0.3 mV, and the table gives rbl_a - rbl_b at sae there. The trials delete one class of coupling capacitors from a copy of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Flip point (mV)
+   * - Schematic
+     - 0.0 to 0.3
+   * - Extracted, earlier routing
+     - -85
+   * - Same, sae to latch_a and latch_b deleted
+     - +106
+   * - Same, sae to every sense net deleted
+     - +114
+   * - Same, sae to the latches and rwl0, pch_n and cell q to the sense nets and bitlines deleted
+     - +30
+   * - Same, hold to latch deleted
+     - -120
+   * - Extracted, mirror-image tracks
+     - +2.8
+   * - Same, bitlines to the sense nets deleted
+     - 0.0 to 0.3
+
+The pair bench was rerun on the mirror-image core as in the section above (tt, 1.8 V, 27 C, 2 draws). Ones were 0.63 and 0.50, the mean drop at sae 0.19 and 0.18 V, and one row of the first draw was decided against the bitline sign in both passes, with rbl_a 0.9 mV below rbl_b.
+
 Crossings
 ---------
 
