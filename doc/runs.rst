@@ -106,7 +106,7 @@ The five draws that gave no sae in the first cut now fire well within the window
 Shorter pair runs tried
 -----------------------
 
-One pass of the pair bench (tt, seed 1, the deck of the clean-clone CI run, run by hand with ``rusage``) took 4,374 accepted time points and 16,928 iterations, 23.4 s on an idle core. Of the time points, 62 % fall in the 21.6 ns window after each clock rise, about 150 a read, of which the breakpoint corners alone force about 100, and 20 % fall within 5 ns of the clock fall, where the precharge edge holds the truncation-error control to short steps. Two changes were run against the 0.1 ns reference of the two draws at ss, 1.62 V, 0 C described above:
+One pass of the pair bench (tt, seed 1, the deck of the clean-clone CI run, run by hand with ``rusage``) took 4,374 accepted time points and 16,928 iterations, 23.4 s on an idle core. Of the time points, 62 % fall in the 21.6 ns window after each clock rise, about 150 a read, of which the breakpoint corners alone force about 100, and 20 % fall within 5 ns of the clock fall, where the precharge edge holds the truncation-error control to short steps. The changes below were run against the 0.1 ns reference of the two draws at ss, 1.62 V, 0 C described above:
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,16 @@ One pass of the pair bench (tt, seed 1, the deck of the clean-clone CI run, run 
      - 2 of 32 wrong (seed 1)
      - not measured
 
-Neither was kept. The looser truncation-error tolerance changed decisions with tens of mV at the inputs, and the wider spacing let steps inside the window exceed 0.5 ns for a saving of 6 %.
+   * - steps up to 5 ns outside the windows
+     - 4,050
+     - all equal, differentials within 5.7 mV
+     - 0.47 ns
+   * - two sine sources (sin and cos, 130 MHz) switched on in the window, in place of the breakpoints, with steps up to 5 ns elsewhere
+     - 3,253
+     - not run
+     - 0.77 ns
+
+The looser truncation-error tolerance changed decisions with tens of mV at the inputs, and the wider spacing and the sine sources let steps inside the window exceed 0.5 ns, so none of them was kept. Steps of up to 5 ns outside the windows were kept, for 7 % fewer time points. The bench with that change was also checked at ff, 1.98 V, 85 C on two draws (``signoff sim signoff/wavid.toml pair --corner ff --samples 2 --at vdd=1.98 --at temp=85``), each rerun by hand with the breakpoint sources removed and every step at most 0.1 ns: all 64 bits were equal, the differentials at sae were within 11.8 mV of the reference's, and the smallest differential in the reference was 15.5 mV.
 
 Extracted core in the pair bench
 --------------------------------
