@@ -923,3 +923,172 @@ ss_res_low
      - 178.1, 98.8 mV
      - none
      - not judged
+
+Pair and read benches on the extracted core
+-------------------------------------------
+
+On the git branch ``extracted``, ``signoff/wavid.toml`` gives ``wavid_core`` its layout, so every deck that holds the core simulates the netlist that Magic extracts from ``build/gds/wavid_core.gds`` (capacitance only), and ``wavid_column_pair`` no longer adds 4 fF to each read bitline. The decks there name the core's inner nets as they are extracted (``xpair.xcore.xcell_a_q``), because signoff translates schematic names only where the core is instantiated at a deck's top level. The read bench there no longer raises the threshold of cell a's m8 by 0.5 mV, because the extracted devices are renumbered. The sample's mismatch unbalances the pair instead, and on the nominal die the drawn core's own asymmetry does. Its ``precharge_pj`` is the pair supply's charge over the low clock half (200 to 250 ns) times the supply, which adds the reset of the sense amplifier and the enable drivers to the current of the two precharge transistors. The main line keeps the schematic core until the read energy below is back under 1 pJ.
+
+The pair bench was run with ``make layout`` and then ``signoff sim signoff/wavid.toml pair --corner C --samples 2 --at vdd=V --at temp=T`` at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 85 C). No bit was left unresolved. A read counts against the sign when dout disagrees with the sign of rbl_a - rbl_b at sae in ``pair_rows.txt``, over both passes (32 reads a draw).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Draw
+     - ones
+     - ber
+     - drop_v
+     - dv_mv
+     - sense_ns
+     - Reads against the sign
+   * - tt
+     - 1
+     - 0.625
+     - 0
+     - 0.193 V
+     - 147.0 mV
+     - 8.27 ns
+     - row 9 in both passes, -1.09 mV
+   * - tt
+     - 2
+     - 0.500
+     - 0
+     - 0.185 V
+     - 118.9 mV
+     - 7.00 ns
+     - none
+   * - ss
+     - 1
+     - 0.625
+     - 0
+     - 0.207 V
+     - 175.9 mV
+     - 14.26 ns
+     - row 9 in both passes, -0.13 and -0.38 mV
+   * - ss
+     - 2
+     - 0.500
+     - 0
+     - 0.196 V
+     - 140.0 mV
+     - 11.81 ns
+     - none
+   * - ff
+     - 1
+     - 0.625
+     - 0
+     - 0.203 V
+     - 126.8 mV
+     - 5.70 ns
+     - row 9 in both passes, -1.36 and -0.99 mV
+   * - ff
+     - 2
+     - 0.500
+     - 0.0625
+     - 0.191 V
+     - 102.3 mV
+     - 4.92 ns
+     - row 4 at the point, +5.15 mV, read as 0
+
+The ff error of draw 2 is that row 4. Every other read against the sign had less than 1.4 mV between the bitlines, well inside the comparator's offset sigma of about 4 mV.
+
+The read bench was run with ``signoff sim signoff/wavid.toml read --corner C --samples 2`` at tt and ss. The schematic figures come from the deck before the switch (schematic core, 4 fF bitline loads, the 0.5 mV threshold step, and ``precharge_pj`` from the precharge transistors alone), run the same way. The extracted netlist draws other mismatch from the same seed, so a draw is not the same die in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Draw
+     - Netlist
+     - cycle_ns
+     - read_ns
+     - precharge_ns
+     - energy_pj
+     - pair_pj
+     - shared_pj
+     - precharge_pj
+   * - tt
+     - 1
+     - extracted
+     - 8.55
+     - 7.12
+     - 1.43
+     - 1.440
+     - 1.285
+     - 1.238
+     - 0.603
+   * - tt
+     - 2
+     - extracted
+     - 9.33
+     - 7.98
+     - 1.35
+     - 1.200
+     - 1.052
+     - 1.189
+     - 0.607
+   * - tt
+     - 1
+     - schematic
+     - 7.06
+     - 6.10
+     - 0.95
+     - 0.508
+     - 0.361
+     - 1.172
+     - 0.146
+   * - tt
+     - 2
+     - schematic
+     - 7.83
+     - 6.87
+     - 0.96
+     - 0.516
+     - 0.377
+     - 1.113
+     - 0.148
+   * - ss
+     - 1
+     - extracted
+     - 15.43
+     - 13.23
+     - 2.20
+     - 1.130
+     - 1.021
+     - 0.875
+     - 0.485
+   * - ss
+     - 2
+     - extracted
+     - 14.65
+     - 12.63
+     - 2.02
+     - 0.955
+     - 0.849
+     - 0.844
+     - 0.493
+   * - ss
+     - 1
+     - schematic
+     - 11.19
+     - 9.73
+     - 1.46
+     - 0.393
+     - 0.291
+     - 0.815
+     - 0.122
+   * - ss
+     - 2
+     - schematic
+     - 12.09
+     - 10.62
+     - 1.47
+     - 0.394
+     - 0.295
+     - 0.785
+     - 0.126
+
+The cycle stays far inside 200 ns, but the read energy at tt exceeds the 1 pJ of the energy row. The pair's own draw is about three times the schematic's, and it is taken at the two clock edges: on the nominal tt die, 284 fC in the 5 ns after the clock falls and 248 fC in the 5 ns after sae rises, with under 0.1 uA between them. Summed over every extracted capacitor that touches the net, sae carries 41 fF, pch_n 40 fF, the sense tail 31 fF, each StrongARM latch node 31 fF, each of win_a and win_b 18 fF and each inner enable node 14 fF. All of them swing the full supply in every cycle, sae, pch_n and the enable nodes on both edges.
+
+The pattern and readpath benches, which also hold the core, ran on the nominal tt die (``--samples 0``). The pattern bench read 0 wrong bits of 16, with the weakest on-cell 186 mV clear. The readpath bench's drop_v, taken when sae is half way up, fell from 0.173 V on the schematic to 0.046 V, and its sense delay rose from 6.21 to 6.57 ns.
