@@ -65,7 +65,8 @@ rwdata15 wdata_s15 wdata15 1k
 * 21.6 ns after the rise, where sae comes 10 to 15 ns after it over 32 draws of the pair bench;
 * elsewhere four cover 14.4 ns, against 4 to 8.5 ns at tt and ff. Pulses past the window repeat the
 * last one, and the last pulse covers the fall that ends a write. A pwl repeated with r= or written
-* by alter crashes ngspice once the mismatch models are loaded.
+* by alter crashes ngspice once the mismatch models are loaded. Outside the windows steps may grow
+* to 5 ns.
 .param fine_spacing = 0.9n
 .param fine_last = {vdd < 1.7 ? 5 : 3}
 vfine0 fine0 0 pulse(0 1 {50n + min(0, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
@@ -94,7 +95,7 @@ save v(vdd) v(re) v(we) v(sleep) v(raddr0) v(raddr1) v(raddr2) v(raddr3) v(wdata
 + v(xmacro.xpair3.xcore.xcell_a.q) v(xmacro.xpair3.xcell_a1.q) v(xmacro.xpair3.xcell_a2.q) v(xmacro.xpair3.xcell_a3.q) v(xmacro.xpair3.xcell_a4.q) v(xmacro.xpair3.xcell_a5.q) v(xmacro.xpair3.xcell_a6.q) v(xmacro.xpair3.xcell_a7.q) v(xmacro.xpair3.xcell_a8.q) v(xmacro.xpair3.xcell_a9.q) v(xmacro.xpair3.xcell_a10.q) v(xmacro.xpair3.xcell_a11.q) v(xmacro.xpair3.xcell_a12.q) v(xmacro.xpair3.xcell_a13.q) v(xmacro.xpair3.xcell_a14.q) v(xmacro.xpair3.xcell_a15.q)
 + v(xmacro.xpair0.rbl_a) v(xmacro.xpair0.rbl_b) v(xmacro.xpair1.rbl_a) v(xmacro.xpair1.rbl_b) v(xmacro.xpair2.rbl_a) v(xmacro.xpair2.rbl_b) v(xmacro.xpair3.rbl_a) v(xmacro.xpair3.rbl_b) v(xmacro.xpair4.rbl_a) v(xmacro.xpair4.rbl_b) v(xmacro.xpair5.rbl_a) v(xmacro.xpair5.rbl_b) v(xmacro.xpair6.rbl_a) v(xmacro.xpair6.rbl_b) v(xmacro.xpair7.rbl_a) v(xmacro.xpair7.rbl_b)
 + v(key_valid) v(test_done) v(test_pass) v(key_a0) v(key_a1) v(key_a2) v(key_a3) v(key_a4) v(key_a5) v(key_a6) v(key_a7) v(key_a8) v(key_a9) v(key_a10) v(key_a11) v(key_a12) v(key_a13) v(key_a14) v(key_a15) v(key_a16) v(key_a17) v(key_a18) v(key_a19) v(key_a20) v(key_a21) v(key_a22) v(key_a23) v(key_a24) v(key_a25) v(key_a26) v(key_a27) v(key_a28) v(key_a29) v(key_a30) v(key_a31) v(key_a32) v(key_a33) v(key_a34) v(key_a35) v(key_a36) v(key_a37) v(key_a38) v(key_a39) v(key_a40) v(key_a41) v(key_a42) v(key_a43) v(key_a44) v(key_a45) v(key_a46) v(key_a47) v(key_a48) v(key_a49) v(key_a50) v(key_a51) v(key_a52) v(key_a53) v(key_a54) v(key_a55) v(key_a56) v(key_a57) v(key_a58) v(key_a59) v(key_a60) v(key_a61) v(key_a62) v(key_a63) v(key_a64) v(key_a65) v(key_a66) v(key_a67) v(key_a68) v(key_a69) v(key_a70) v(key_a71) v(key_a72) v(key_a73) v(key_a74) v(key_a75) v(key_a76) v(key_a77) v(key_a78) v(key_a79) v(key_a80) v(key_a81) v(key_a82) v(key_a83) v(key_a84) v(key_a85) v(key_a86) v(key_a87) v(key_a88) v(key_a89) v(key_a90) v(key_a91) v(key_a92) v(key_a93) v(key_a94) v(key_a95) v(key_a96) v(key_a97) v(key_a98) v(key_a99) v(key_a100) v(key_a101) v(key_a102) v(key_a103) v(key_a104) v(key_a105) v(key_a106) v(key_a107) v(key_a108) v(key_a109) v(key_a110) v(key_a111) v(key_a112) v(key_a113) v(key_a114) v(key_a115) v(key_a116) v(key_a117) v(key_a118) v(key_a119) v(key_a120) v(key_a121) v(key_a122) v(key_a123) v(key_a124) v(key_a125) v(key_a126) v(key_a127)
-tran 1n 14.5u 0 2n
+tran 1n 14.5u 0 5n
 
 meas tran test_end when v(test_done)=0.9 rise=1
 meas tran key_end when v(key_valid)=0.9 rise=1

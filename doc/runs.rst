@@ -1092,3 +1092,8 @@ The read bench was run with ``signoff sim signoff/wavid.toml read --corner C --s
 The cycle stays far inside 200 ns, but the read energy at tt exceeds the 1 pJ of the energy row. The pair's own draw is about three times the schematic's, and it is taken at the two clock edges: on the nominal tt die, 284 fC in the 5 ns after the clock falls and 248 fC in the 5 ns after sae rises, with under 0.1 uA between them. Summed over every extracted capacitor that touches the net, sae carries 41 fF, pch_n 40 fF, the sense tail 31 fF, each StrongARM latch node 31 fF, each of win_a and win_b 18 fF and each inner enable node 14 fF. All of them swing the full supply in every cycle, sae, pch_n and the enable nodes on both edges.
 
 The pattern and readpath benches, which also hold the core, ran on the nominal tt die (``--samples 0``). The pattern bench read 0 wrong bits of 16, with the weakest on-cell 186 mV clear. The readpath bench's drop_v, taken when sae is half way up, fell from 0.173 V on the schematic to 0.046 V, and its sense delay rose from 6.21 to 6.57 ns.
+
+Macro steps outside the windows
+-------------------------------
+
+The macro deck of the clean-clone CI run (tt, seed 1) was run by hand twice at once, with steps outside the windows limited to 2 ns and to 5 ns. The 5 ns run took 51,830 time points and 36.6 minutes against 54,669 and 37.9 minutes. Its key (56659577d1e14966f0a9e884440ace2a), every bit of its 112 reads and its post-script figures were the same (``errors = 0``, no sign error, coarse read or cell change), and the bitline differentials at sae were within 1.9 mV. The macro bench now lets steps grow to 5 ns outside the windows.
