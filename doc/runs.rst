@@ -45,7 +45,7 @@ Fine steps against a 0.1 ns reference
 
 The pair bench holds its steps under 0.5 ns for 21.6 ns after each clock rise with breakpoint sources and lets them grow to 2 ns elsewhere. Two draws at ss, 1.62 V, 0 C (``signoff sim signoff/wavid.toml pair --corner ss --samples 2 --at vdd=1.62 --at temp=0``) were run again by hand in their run folders with the breakpoint sources removed and every step at most 0.1 ns, at default tolerances. All 64 bits of the two passes (point and enrolment) were equal, and the bitline differentials at sae differed from the reference's by at most 7.1 mV. Device bypass (``.option bypass=1``) on the same two draws also left every bit equal, within 5.0 mV of the reference, but one pass took 37.6 s against 36.3 s without it, both run at once on the same loaded machine, so the bench does not use it. On one pass of one draw, a trial window with corners 1 ns apart over 16 ns took 3,452 accepted time points against 4,548 with steps of at most 0.5 ns throughout. Most of the remaining points are taken by the truncation-error control at the precharge and sense edges, not by the windows.
 
-In the macro bench the largest step inside the windows was 0.46 to 0.48 ns and 2 ns elsewhere, measured on the first 400 ns of tt sample 1. A 0.1 ns reference of the whole macro was not run, because it would take many hours. The macro bench instead judges every key read against the sign of its pair's bitline differential at sae (``sign_errors``) and counts any cell that changes outside a write (``cell_changes``).
+In the macro bench the largest step inside the windows was 0.46 to 0.48 ns and 2 ns elsewhere, measured on the first 400 ns of tt sample 1. A 0.1 ns reference of the whole macro was not run, because it would take many hours. The first 4.8 us of the macro deck of the clean-clone CI run (tt, seed 1), which hold the wake, both test-pattern writes and their 32 reads, were run by hand with every step at most 0.1 ns. All 256 pattern bits equalled those of the CI run (2 ns outside the windows) and of the 5 ns run below, and the bitline differentials at sae agreed within 2.9 and 3.4 mV. The smallest differential among those reads was 96 mV, so this reference does not reach the key reads, where differentials are smallest. The macro bench instead judges every key read against the sign of its pair's bitline differential at sae (``sign_errors``) and counts any cell that changes outside a write (``cell_changes``).
 
 Macro at tt with the revised blocks
 -----------------------------------
