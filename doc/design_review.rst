@@ -193,4 +193,4 @@ The numbers below come from schematic runs: the CI clone run (pair, stack and of
      - 120/0.18, because a minimum-length header leaks about 44 nA/um at ff, 85 C.
    * - CPU per run on an idle core
      - pair 25 s, macro 25 min
-     - Missed. A pair run took about 57 s on average and a macro run 36 to 45 minutes in the CI clone run, with eight runs on the machine, and the whole CI run 89.7 minutes against 75. On an idle core one pass of the pair takes 23.4 s, so a run of two passes takes about 47 s. A looser truncation-error tolerance changed decisions and wider breakpoint spacing let steps exceed 0.5 ns, so neither was kept (``doc/runs.rst``).
+     - Missed. A pair run took about 57 s on average and a macro run 36 to 45 minutes in the CI clone run, with eight runs on the machine, and the whole CI run 89.7 minutes against 75. The next clean-clone run, with steps of up to 5 ns outside the windows, took 84.1 minutes. On an idle core one pass of the pair takes 23.4 s, so a run of two passes takes about 47 s. A looser truncation-error tolerance changed decisions and wider breakpoint spacing let steps exceed 0.5 ns, so neither was kept (``doc/runs.rst``).

@@ -26,24 +26,24 @@ The read word line does not rise to the supply. Its high level (vrwl) is the gat
 
 ## Results
 
-Every figure of `signoff/wavid.toml` comes from the schematic, and the real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`) and `signoff/core.toml` holds its extracted netlist to core_cycle, with DRC and LVS, but the pair, read and macro benches still simulate the core's schematic (see `signoff/pending`). "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, which took 89 minutes 42 seconds on 8 cores. "sim" is `signoff sim signoff/wavid.toml BENCH` with the samples given. Seeds are signoff's fixed sample numbers.
+Every figure of `signoff/wavid.toml` comes from the schematic, and the real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`) and `signoff/core.toml` holds its extracted netlist to core_cycle, with DRC and LVS, but the pair, read and macro benches still simulate the core's schematic (see `signoff/pending`). "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, of commit 9dab15d, which took 84 minutes 4 seconds on 8 cores. "sim" is `signoff sim signoff/wavid.toml BENCH` with the samples given. Seeds are signoff's fixed sample numbers.
 
 | Row | Limit | Figure | Run | Status |
 | --- | --- | --- | --- | --- |
 | function_tt: wrong pattern bits, unresolved key bits, word-line faults, sign errors and cell changes at tt | 0 | 0 and 0 (seeds 1 and 2) | CI clone run, macro, tt, 2 samples | met |
 | function: the same at every corner | 0 | 0 in all six runs (tt, ss, ff, seeds 1 and 2), with each seed reading the same key at all three corners | CI clone run, macro | met |
-| ber: raw bit error rate against the corner's enrolment, every corner and extreme | 10 % | 0 to 1.95 % (worst ff, 1.98 V, 0 C) | CI clone run, pair, 32 draws a point | met |
+| ber: raw bit error rate against the corner's enrolment, every corner and extreme | 10 % | 0.19 to 2.73 % (worst ff, 1.98 V, 0 C) | CI clone run, pair, 32 draws a point | met |
 | ber_stretch | 6 % | as above | CI clone run | met (stretch) |
-| ones: fraction of ones at tt | 0.40 to 0.60 | 0.500 | CI clone run, pair, 32 draws | met |
+| ones: fraction of ones at tt | 0.40 to 0.60 | 0.502 | CI clone run, pair, 32 draws | met |
 | energy: read energy per bit at tt | 1 pJ | 0.49 to 0.52 pJ | CI clone run, read, 4 samples | met on the schematic |
 | sleep: macro current with the header off, ff, 1.98 V, 85 C | 150 nA | 14.0 nA | CI clone run, sleep | met |
 | cycle: one read cycle at ss, 1.62 V, 0 C | 200 ns | 11.2 to 13.3 ns | CI clone run, read, 4 samples | met on the schematic |
 | hd, response, agree | | not built | | open |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | open |
-| cell_sigma (stretch): RMS cell differential at sae | | 185.5, 213.7, 160.9 mV at tt, ss, ff | CI clone run, pair, 32 draws | printed |
+| cell_sigma (stretch): RMS cell differential at sae | | 186.2, 213.9, 161.4 mV at tt, ss, ff | CI clone run, pair, 32 draws | printed |
 | offset_sigma (stretch): StrongARM offset sigma | | 4.15, 4.05, 3.96 mV at tt, ss, ff | CI clone run, offset, 32 draws | printed |
-| sense_ratio (goal): cell differential over offset | at least 3 | 40.6 (ff) | CI clone run | met |
-| core_cycle: one read cycle of the drawn core alone at ss, 1.62 V, 0 C | 200 ns | 53.6 ns, with sae set by the bench 30 ns after the word line | `signoff run signoff/core.toml`, extracted (capacitance) | met |
+| sense_ratio (goal): cell differential over offset | at least 3 | 40.7 (ff) | CI clone run | met |
+| core_cycle: one read cycle of the drawn core alone at ss, 1.62 V, 0 C | 200 ns | 53.9 ns, with sae set by the bench 30 ns after the word line (area 4291 um2) | CI clone run, core, extracted (capacitance) | met |
 | latch_hold (own): output bit lost between reads | 0 | 0 at tt, ss, ff | CI clone run, sense_hold | met |
 | read_current (own): read stack current at vrwl, nominal die | at least 200 nA | 1254, 858, 1766 nA at tt, ss, ff | CI clone run, stack | met |
 | read_spread (own): ln-sigma of one stack's read current | at most 0.6 | 0.45, 0.51, 0.38 at tt, ss, ff | CI clone run, stack, 32 draws | met |
@@ -95,7 +95,7 @@ The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 w
 
 ## CPU time
 
-The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. In the CI clone run the six macro runs started together and took 36 to 45 minutes each (ff fastest, ss slowest), and a pair run took about 65 s of CPU with the machine loaded (two passes of about 30 s, one at the point and one at the enrolment). The pair runs are 60 % of the CPU time. The whole run took 89 minutes 42 seconds, inside CI's 120 and above the 75 set for this stage and the 30 aimed at. In one pass of the pair bench (tt, seed 1) 62 % of the 4,374 time points fall in the 21.6 ns fine-step window after each clock rise, where the breakpoints alone force about 100 of the 150 points a read, and 20 % fall within 5 ns of the clock fall, where the precharge edge holds the truncation-error control to short steps. Steps of up to 5 ns outside the windows now save 7 % of the pair's time points with every bit of four reference draws unchanged, and a looser tolerance, wider breakpoint spacing and sine sources were tried and dropped (`doc/runs.rst`).
+The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. In the CI clone run the six macro runs started together and took 31 to 41 minutes each (ff fastest, ss slowest), and a pair run took about 57 s with the machine loaded (two passes, one at the point and one at the enrolment), 23.4 s a pass on an idle core. The pair runs are about 60 % of the CPU time. The whole run, with the drawn core's configuration, took 84 minutes 4 seconds, inside CI's 120 and above the 75 set for this stage and the 30 aimed at. In one pass of the pair bench (tt, seed 1) 62 % of the 4,374 time points fall in the 21.6 ns fine-step window after each clock rise, where the breakpoints alone force about 100 of the 150 points a read, and 20 % fall within 5 ns of the clock fall, where the precharge edge holds the truncation-error control to short steps. Steps of up to 5 ns outside the windows now save 7 % of the pair's time points with every bit of four reference draws unchanged, and a looser tolerance, wider breakpoint spacing and sine sources were tried and dropped (`doc/runs.rst`).
 
 ## Files
 
