@@ -112,3 +112,8 @@ Sense offset of the drawn core
 ------------------------------
 
 On the extracted core with no mismatch, dout flipped at an input difference (rbl_a - rbl_b at sae) of -85 mV, against 0.0 to 0.3 mV on the schematic, and pair runs read one on rows where rbl_a was the lower bitline by up to 86 mV. Deleting capacitors from a copy of the extracted netlist showed the cause. The sae route coupled 5.0 fF onto latch_b and 1.2 fF onto latch_a, which moved the flip point 190 mV toward one, while rwl0, pch_n and cell a's q, routed beside drain_a and the a-side latch and hold nets only, pulled it 76 mV back. Every routing track now holds a mirror image of itself, the drain, latch and hold pairs that cross the axis sit on adjacent tracks between supply shields, and the enable drivers are placed at the outer edges, which leaves a flip point of +2.8 mV.
+
+Pair reads decided by the step at ff, 1.98 V, 0 C
+-------------------------------------------------
+
+Comparing the pair bits of two clean-clone CI runs showed reads at ff, 1.98 V, 0 C whose dout disagreed with the sign of 30 to 61 mV between the bitlines at sae, in different rows in each run. Two of those draws (seeds 16 and 26, pass at the point) were rerun by hand with every step at most 0.1 ns. There every one of the 32 reads followed the sign of the differential, while the CI deck, with steps of up to 0.43 ns in the windows, read 6 of them against it, at 6 to 61 mV. sae comes about 4.2 ns after the clock rise at this point, the earliest of all points. Why the window's steps are too coarse for the decision here is not yet shown, and the pair bench is not yet mended, so the ber figures at ff include such reads.

@@ -141,7 +141,7 @@ One pass of the pair bench (tt, seed 1, the deck of the clean-clone CI run, run 
      - not run
      - 0.77 ns
 
-The looser truncation-error tolerance changed decisions with tens of mV at the inputs, and the wider spacing and the sine sources let steps inside the window exceed 0.5 ns, so none of them was kept. Steps of up to 5 ns outside the windows were kept, for 7 % fewer time points. The bench with that change was also checked at ff, 1.98 V, 85 C on two draws (``signoff sim signoff/wavid.toml pair --corner ff --samples 2 --at vdd=1.98 --at temp=85``), each rerun by hand with the breakpoint sources removed and every step at most 0.1 ns: all 64 bits were equal, the differentials at sae were within 11.8 mV of the reference's, and the smallest differential in the reference was 15.5 mV.
+The looser truncation-error tolerance changed decisions with tens of mV at the inputs, and the wider spacing and the sine sources let steps inside the window exceed 0.5 ns, so none of them was kept. Steps of up to 5 ns outside the windows were kept, for 7 % fewer time points. The bench with that change was also checked at ff, 1.98 V, 85 C on two draws (``signoff sim signoff/wavid.toml pair --corner ff --samples 2 --at vdd=1.98 --at temp=85``), each rerun by hand with the breakpoint sources removed and every step at most 0.1 ns: all 64 bits were equal, the differentials at sae were within 11.8 mV of the reference's, and the smallest differential in the reference was 15.5 mV. At ff, 1.98 V, 0 C the same check failed: two draws of the clean-clone CI run of 9dab15d (seeds 16 and 26), rerun with every step at most 0.1 ns over the pass at the point, followed the sign of the differential in all 32 reads, where the CI run had read 6 against it, at 6 to 61 mV (``doc/failures.rst``).
 
 Extracted core in the pair bench
 --------------------------------
