@@ -95,7 +95,7 @@ The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 w
 
 ## CPU time
 
-The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. In the CI clone run the six macro runs started together and took 31 to 41 minutes each (ff fastest, ss slowest), and a pair run took about 57 s with the machine loaded (two passes, one at the point and one at the enrolment), 23.4 s a pass on an idle core. The pair runs are about 60 % of the CPU time. The whole run, with the drawn core's configuration, took 84 minutes 4 seconds, inside CI's 120 and above the 75 set for this stage and the 30 aimed at. In one pass of the pair bench (tt, seed 1) 62 % of the 4,374 time points fall in the 21.6 ns fine-step window after each clock rise, where the breakpoints alone force about 100 of the 150 points a read, and 20 % fall within 5 ns of the clock fall, where the precharge edge holds the truncation-error control to short steps. Steps of up to 5 ns outside the windows now save 7 % of the pair's time points with every bit of four reference draws at ss and ff, 85 C unchanged. At ff, 1.98 V, 0 C a 0.1 ns reference of two draws showed 6 of 32 reads decided against the bitlines by the bench's window steps, which `signoff/pending` lists, and a looser tolerance, wider breakpoint spacing and sine sources were tried and dropped (`doc/runs.rst`).
+The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. In the CI clone run the six macro runs started together and took 31 to 41 minutes each (ff fastest, ss slowest), and a pair run took about 57 s with the machine loaded (two passes, one at the point and one at the enrolment), 23.4 s a pass on an idle core. The pair runs are about 60 % of the CPU time. The whole run, with the drawn core's configuration, took 84 minutes 4 seconds, inside CI's 120 and above the 75 set for this stage and the 30 aimed at. In one pass of the pair bench (tt, seed 1) 62 % of the 4,374 time points fall in the 21.6 ns fine-step window after each clock rise, where the breakpoints alone force about 100 of the 150 points a read, and 20 % fall within 5 ns of the clock fall, where the precharge edge holds the truncation-error control to short steps. Steps of up to 5 ns outside the windows now save 7 % of the pair's time points with every bit of four reference draws at ss and ff, 85 C unchanged. At ff, 1.98 V, 0 C a 0.1 ns reference of two draws showed 6 of 32 reads decided against the bitlines by the bench's window steps, which `signoff/pending` lists. A looser tolerance, wider breakpoint spacing and sine sources were tried and dropped (`doc/runs.rst`).
 
 ## Files
 
