@@ -106,7 +106,7 @@ ngspice takes a dot as part of a variable's name, so ``v(xmacro.xpair$&pair.rbl_
 Drawn core read too early
 -------------------------
 
-The core bench first fired sae 15 ns after the read word line, as the timing block does. On the extracted core the bitlines were then 71 mV apart near 1.67 V and the latch took the wrong value, while the schematic with the same timing had 196 mV and read correctly. The extracted bitlines carry about 26 fF of wiring each against the 4 fF estimate, and the pch_n edge couples both about 50 mV above vdd. Why 71 mV was decided the wrong way is not yet shown. The core bench now fires sae 30 ns after the word line (151 mV, read correctly), and the macro keeps the schematic core until the drawn bitlines are lighter.
+The core bench first fired sae 15 ns after the read word line, as the timing block does. On the extracted core the bitlines were then 71 mV apart near 1.67 V and the latch took the wrong value, while the schematic with the same timing had 196 mV and read correctly. The extracted bitlines carry about 26 fF of wiring each against the 4 fF estimate, and the pch_n edge couples both about 50 mV above vdd. Why 71 mV was decided the wrong way is not yet shown. The core bench now fires sae 30 ns after the word line (151 mV, read correctly), and the bitlines were later redrawn to about 11 fF each.
 
 Sense offset of the drawn core
 ------------------------------
@@ -116,4 +116,9 @@ On the extracted core with no mismatch, dout flipped at an input difference (rbl
 Pair reads decided by the step at ff, 1.98 V, 0 C
 -------------------------------------------------
 
-Comparing the pair bits of two clean-clone CI runs showed reads at ff, 1.98 V, 0 C whose dout disagreed with the sign of 30 to 61 mV between the bitlines at sae, in different rows in each run. Two of those draws (seeds 16 and 26, pass at the point) were rerun by hand with every step at most 0.1 ns. There every one of the 32 reads followed the sign of the differential, while the CI deck, with steps of up to 0.43 ns in the windows, read 6 of them against it, at 6 to 61 mV. sae comes about 4.2 ns after the clock rise at this point, the earliest of all points. Why the window's steps are too coarse for the decision here is not yet shown, and the pair bench is not yet mended, so the ber figures at ff include such reads.
+Comparing the pair bits of two clean-clone CI runs showed reads at ff, 1.98 V, 0 C whose dout disagreed with the sign of 30 to 61 mV between the bitlines at sae, in different rows in each run. Two of those draws (seeds 16 and 26, pass at the point) were rerun by hand with every step at most 0.1 ns. There every one of the 32 reads followed the sign of the differential, while the CI deck, with steps of up to about 0.48 ns in the windows, read 6 of them against it, at 6 to 61 mV. sae comes about 4.2 ns after the clock rise at this point, the earliest of all points. Why the window's steps are too coarse for the decision here is not yet shown, and the pair bench is not yet mended, so the ber figures at ff include such reads.
+
+Read energy of the drawn core
+-----------------------------
+
+With the extracted core in the pair, read and macro decks (branch ``extracted``), the read bench gave 1.20 and 1.44 pJ a bit at tt on two draws, against 0.51 and 0.52 pJ on the schematic and the 1 pJ of the energy row. The pair's own charge is drawn at the two clock edges, and the extracted sae, pch_n, sense tail and latch nets carry 31 to 41 fF each, all swinging the full supply every cycle. The fix, a more compact core with shorter sense and enable nets, is not made yet, so the benches keep the schematic core.
