@@ -3,10 +3,16 @@
 import math
 import sys
 
-from readout import BenchDataError, check_sense_window, logic_level, main, read_table, run_file
+from readout import BenchDataError, logic_level, main, read_table, run_file
 
-COLUMNS = ("pass", "row", "bit_level", "rbl_a", "rbl_b", "vvdd", "sense_ns")
+COLUMNS = ("pass", "row", "bit_level", "rbl_a", "rbl_b", "vvdd", "sense_ns", "window_ns", "sharp_ns", "sharp_end_ns")
 ROWS = 16
+
+# sae must leave the latch 3 ns of the fine window, and come at least 0.5 ns into the sharp window
+# and 0.9 ns before its end
+LATCH_NS = 3.0
+SHARP_LEAD_NS = 0.5
+SHARP_TAIL_NS = 0.9
 
 
 
@@ -21,6 +27,16 @@ def split_passes(rows):
         if len(found) != ROWS:
             raise BenchDataError(f"pass {index} has {len(found)} rows, expected {ROWS}")
     return [[passes[index][number] for number in range(ROWS)] for index in (0, 1)]
+
+
+def check_windows(rows):
+    for row in rows:
+        where = f"pass {int(row['pass'])} row {int(row['row'])}: sae {row['sense_ns']:.3g} ns after the clock rise"
+        if not 0 < row["sense_ns"] <= row["window_ns"] - LATCH_NS:
+            raise BenchDataError(f"{where}, outside the fine-step window of {row['window_ns']:.3g} ns")
+        if not row["sharp_ns"] + SHARP_LEAD_NS <= row["sense_ns"] <= row["sharp_end_ns"] - SHARP_TAIL_NS:
+            raise BenchDataError(f"{where}, outside the sharp-step window from {row['sharp_ns']:.3g} "
+                                 f"to {row['sharp_end_ns']:.3g} ns")
 
 
 def mean_drop(rows):
@@ -47,7 +63,7 @@ def figures(rows):
     ones = sum(bit == 1 for bit in enrolment_bits) / ROWS
     differential = math.sqrt(sum((row["rbl_a"] - row["rbl_b"]) ** 2 for row in point) / ROWS)
     drop = mean_drop(point)
-    check_sense_window(point + enrolment)
+    check_windows(point + enrolment)
     sense = sum(row["sense_ns"] for row in point) / ROWS
     enrolment_drop = mean_drop(enrolment)
     if enrolment_drop <= 0:

@@ -116,7 +116,13 @@ On the extracted core with no mismatch, dout flipped at an input difference (rbl
 Pair reads decided by the step at ff, 1.98 V, 0 C
 -------------------------------------------------
 
-Comparing the pair bits of two clean-clone CI runs showed reads at ff, 1.98 V, 0 C whose dout disagreed with the sign of 30 to 61 mV between the bitlines at sae, in different rows in each run. Two of those draws (seeds 16 and 26, pass at the point) were rerun by hand with every step at most 0.1 ns. There every one of the 32 reads followed the sign of the differential, while the CI deck, with steps of up to about 0.48 ns in the windows, read 6 of them against it, at 6 to 61 mV. sae comes about 4.2 ns after the clock rise at this point, the earliest of all points. Why the window's steps are too coarse for the decision here is not yet shown, and the pair bench is not yet mended, so the ber figures at ff include such reads.
+Comparing the pair bits of two clean-clone CI runs showed reads at ff, 1.98 V, 0 C whose dout disagreed with the sign of 30 to 61 mV between the bitlines at sae, in different rows in each run. Two of those draws (seeds 16 and 26, pass at the point) were rerun by hand with every step at most 0.1 ns, and there every one of the 32 reads followed the sign of the differential.
+
+Seed 16 was rerun again with the StrongARM's tail, drain, latch and output nodes saved. In the read of row 12 (61 mV at sae) the solver came into the sae edge with a 0.35 ns step. The next two steps, 0.12 and 0.08 ns, took sae_in from 0 to 1.74 V. In the second of them the tail fell from 1.23 to 0.31 V, so the decision fell inside one accepted step, and it left latch_b 0.21 V below latch_a although drain_a was the lower drain. In the 0.1 ns run the solver cut its steps to 3 to 30 ps over the same edge, and latch_a fell. At this point sae comes earliest (about 4.2 ns after the clock rise) and its edge and the latch are fastest, so a step of 0.35 ns spans the whole event.
+
+The pair bench now runs the first read of each pass alone, takes its sae time, and places two windows on it for the whole pass. Breakpoints 0.4 ns apart start 0.9 ns before that sae and keep every step into the edge at 0.2 ns or less, and the 0.9 ns fine window ends at least 4.5 ns after the latest sae expected instead of at 21.6 ns. Because sae comes up to 16 % later over the first reads of a pass at ss, 1.62 V, 0 C (why is not shown yet), both windows reach 16 % past the first sae. The post script fails a run in which any sae falls outside either window.
+
+Over the same 26 draws at this point the reads against the sign fell from 18 (up to 61 mV) to 1 (7.0 mV, seed 7), and the mean ber from 0.034 to 0.0072. Seeds 16 and 26 follow the sign in every read, as the 0.1 ns reference did. Seed 16 took 85 s against 82 s with the old window.
 
 Read energy of the drawn core
 -----------------------------

@@ -1097,3 +1097,28 @@ Macro steps outside the windows
 -------------------------------
 
 The macro deck of the clean-clone CI run (tt, seed 1) was run by hand twice at once, with steps outside the windows limited to 2 ns and to 5 ns. The 5 ns run took 51,830 time points and 36.6 minutes against 54,669 and 37.9 minutes. Its key (56659577d1e14966f0a9e884440ace2a), every bit of its 112 reads and its post-script figures were the same (``errors = 0``, no sign error, coarse read or cell change), and the bitline differentials at sae were within 1.9 mV. The macro bench now lets steps grow to 5 ns outside the windows.
+
+Steps across the sae edge
+-------------------------
+
+The pair bench now places its fine window and a second set of breakpoints, 0.4 ns apart across the sae edge, on the sae time of a first read that it runs alone in each pass (``doc/failures.rst``). The bench was run with ``signoff sim signoff/wavid.toml pair --corner ff --samples 26 --at vdd=1.98 --at temp=0 -j 4`` on the schematic. A read counts against the sign when dout disagrees with the sign of rbl_a - rbl_b at sae in ``pair_rows.txt``, over the pass at the point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Reads against the sign
+     - Largest differential against the sign
+     - Mean ber
+   * - fine window only (clean-clone CI run of 9dab15d)
+     - 18 of 416
+     - 61 mV
+     - 0.034
+   * - fine window and sae breakpoints
+     - 1 of 416 (seed 7, row 0)
+     - 7.0 mV
+     - 0.0072
+
+Seed 16 was run by hand twice at once from the same deck, once with the new windows and once with the old 21.6 ns window alone. The new deck read rows 12 and 14 (65 and 11.5 mV at sae) with the sign, where the old one read them against it, and it took 85.8 s against 82.2 s of wall time. In seeds 16 and 26 every read follows the sign, as it did in their 0.1 ns references.
+
+The same deck was run at every pair point of ss, tt and ff with two draws (``signoff sim signoff/wavid.toml pair --corner ss,tt,ff --samples 2 -j 4``, in two calls). No read was against the sign, and every sae of the 60 passes fell inside both windows with at least 0.86 ns to spare. The latest sae of a pass came up to 12 % after its first read's at ss, 1.98 V, 0 C.

@@ -21,7 +21,8 @@ def make_rows(point_bits, enrolment_bits, point_drop=0.4, enrolment_drop=0.5, di
             sign = 1 if row % 2 else -1
             rows.append(dict(pass_=index, row=row, bit_level=level,
                              rbl_a=middle + sign * differential / 2, rbl_b=middle - sign * differential / 2, vvdd=1.8,
-                             sense_ns=sense + (index * 5.0)))
+                             sense_ns=sense + (index * 5.0), window_ns=21.6, sharp_ns=sense + (index * 5.0) - 0.9,
+                             sharp_end_ns=sense + (index * 5.0) + 2.3))
     for row in rows:
         row["pass"] = row.pop("pass_")
     return rows
@@ -77,10 +78,10 @@ def test_script_fails_without_its_table(tmp_path):
 
 
 def test_script_prints_figures(tmp_path):
-    lines = ["pass row bit_level rbl_a rbl_b vvdd sense_ns"]
+    lines = ["pass row bit_level rbl_a rbl_b vvdd sense_ns window_ns sharp_ns sharp_end_ns"]
     for row in make_rows(ENROLMENT, ENROLMENT):
         lines.append(f"{row['pass']} {row['row']} {row['bit_level']} {row['rbl_a']} {row['rbl_b']} {row['vvdd']} "
-                     f"{row['sense_ns']}")
+                     f"{row['sense_ns']} {row['window_ns']} {row['sharp_ns']} {row['sharp_end_ns']}")
     (tmp_path / "pair_rows.txt").write_text("\n".join(lines) + "\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
@@ -112,6 +113,7 @@ def test_sense_is_the_point_mean():
     for row in rows:
         if row["pass"] == 0:
             row["sense_ns"] = 10.0 if row["row"] < 8 else 16.0
+            row["sharp_ns"], row["sharp_end_ns"] = row["sense_ns"] - 0.9, row["sense_ns"] + 2.3
     assert pair_post.figures(rows)["sense_ns"] == pytest.approx(13.0)
 
 
@@ -120,13 +122,32 @@ def test_sense_is_the_point_mean():
 @pytest.mark.parametrize("index, sense", [(0, -0.5), (0, 18.7), (1, -0.5), (1, 18.7)])
 def test_sense_outside_the_fine_window_fails(index, sense):
     rows = make_rows(ENROLMENT, ENROLMENT)
-    next(row for row in rows if row["pass"] == index and row["row"] == 5)["sense_ns"] = sense
+    row = next(row for row in rows if row["pass"] == index and row["row"] == 5)
+    row["sense_ns"], row["sharp_ns"], row["sharp_end_ns"] = sense, sense - 0.9, sense + 2.3
+    with pytest.raises(BenchDataError, match="fine-step window"):
+        pair_post.figures(rows)
+
+
+def test_shortened_fine_window_is_read_per_row():
+    rows = make_rows(ENROLMENT, ENROLMENT, sense=7.0)
+    for row in rows[:16]:
+        row["window_ns"] = 10.8
+    assert pair_post.figures(rows)["ber"] == 0
+    rows[10]["sense_ns"], rows[10]["sharp_ns"], rows[10]["sharp_end_ns"] = 7.9, 7.0, 10.2
     with pytest.raises(BenchDataError, match="fine-step window"):
         pair_post.figures(rows)
 
 
 def test_sense_at_the_window_edges_passes():
     rows = make_rows(ENROLMENT, ENROLMENT)
-    rows[0]["sense_ns"] = 0.1
-    rows[1]["sense_ns"] = 18.6
+    rows[0]["sense_ns"], rows[0]["sharp_ns"], rows[0]["sharp_end_ns"] = 0.1, -0.4, 1.5
+    rows[1]["sense_ns"], rows[1]["sharp_ns"], rows[1]["sharp_end_ns"] = 18.6, 17.1, 19.5
     assert pair_post.figures(rows)["ber"] == 0
+
+
+@pytest.mark.parametrize("start, end", [(11.6, 14.3), (10.4, 12.8)])
+def test_sense_outside_the_sharp_window_fails(start, end):
+    rows = make_rows(ENROLMENT, ENROLMENT)
+    rows[3]["sharp_ns"], rows[3]["sharp_end_ns"] = start, end
+    with pytest.raises(BenchDataError, match="sharp-step window"):
+        pair_post.figures(rows)
