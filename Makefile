@@ -25,14 +25,14 @@ build/cosim/wavid_seq: rtl/wavid_seq.sv benches/cosim/wavid_seq_cosim.sv
 test: setup
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
-$(BENCHES) $(BLOCK_BENCHES): setup cosim
+$(BENCHES) $(BLOCK_BENCHES): setup cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 # two mismatch draws, as the function row runs them: a die with no mismatch has no key
-key: setup cosim
+key: setup cosim layout
 	signoff sim $(CONFIG) macro --corner tt --samples 2
 	@grep -H '^key ' build/signoff/wavid.sim.macro/spec/macro/tt_sample_*/post.log
 
@@ -46,7 +46,7 @@ build/gds/wavid_core.gds: layout/wavid_core.py
 CROSSINGS = ss_1v62_0c,ff_1v62_85c,ss_1v98_0c,sf_1v62_0c,fs_1v98_85c,ff_res_high,ss_res_low
 CROSSING_BLOCKS = write precharge header stack readpath sense_hold sense_range
 
-crossings: setup
+crossings: setup layout
 	signoff sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/blocks
 	signoff sim benches/crossings.toml pattern --corner $(CROSSINGS) --samples 4 -j 2 --out build/crossings/pattern
 	signoff sim benches/crossings.toml pair --corner $(CROSSINGS) --samples 2 -j 2 --out build/crossings/pair

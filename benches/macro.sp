@@ -92,7 +92,7 @@ rfine_fall fine_fall 0 1meg
 .control
 save v(vdd) v(re) v(we) v(sleep) v(raddr0) v(raddr1) v(raddr2) v(raddr3) v(wdata0) v(wdata1)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xmacro.rwl0) v(xmacro.rwl1) v(xmacro.rwl2) v(xmacro.rwl3) v(xmacro.rwl4) v(xmacro.rwl5) v(xmacro.rwl6) v(xmacro.rwl7) v(xmacro.rwl8) v(xmacro.rwl9) v(xmacro.rwl10) v(xmacro.rwl11) v(xmacro.rwl12) v(xmacro.rwl13) v(xmacro.rwl14) v(xmacro.rwl15) v(xmacro.vrwl) v(xmacro.rd_phase) v(xmacro.sae_in) v(xmacro.vvdd)
-+ v(xmacro.xpair3.xcore.xcell_a.q) v(xmacro.xpair3.xcell_a1.q) v(xmacro.xpair3.xcell_a2.q) v(xmacro.xpair3.xcell_a3.q) v(xmacro.xpair3.xcell_a4.q) v(xmacro.xpair3.xcell_a5.q) v(xmacro.xpair3.xcell_a6.q) v(xmacro.xpair3.xcell_a7.q) v(xmacro.xpair3.xcell_a8.q) v(xmacro.xpair3.xcell_a9.q) v(xmacro.xpair3.xcell_a10.q) v(xmacro.xpair3.xcell_a11.q) v(xmacro.xpair3.xcell_a12.q) v(xmacro.xpair3.xcell_a13.q) v(xmacro.xpair3.xcell_a14.q) v(xmacro.xpair3.xcell_a15.q)
++ v(xmacro.xpair3.xcore.xcell_a_q) v(xmacro.xpair3.xcell_a1.q) v(xmacro.xpair3.xcell_a2.q) v(xmacro.xpair3.xcell_a3.q) v(xmacro.xpair3.xcell_a4.q) v(xmacro.xpair3.xcell_a5.q) v(xmacro.xpair3.xcell_a6.q) v(xmacro.xpair3.xcell_a7.q) v(xmacro.xpair3.xcell_a8.q) v(xmacro.xpair3.xcell_a9.q) v(xmacro.xpair3.xcell_a10.q) v(xmacro.xpair3.xcell_a11.q) v(xmacro.xpair3.xcell_a12.q) v(xmacro.xpair3.xcell_a13.q) v(xmacro.xpair3.xcell_a14.q) v(xmacro.xpair3.xcell_a15.q)
 + v(xmacro.xpair0.rbl_a) v(xmacro.xpair0.rbl_b) v(xmacro.xpair1.rbl_a) v(xmacro.xpair1.rbl_b) v(xmacro.xpair2.rbl_a) v(xmacro.xpair2.rbl_b) v(xmacro.xpair3.rbl_a) v(xmacro.xpair3.rbl_b) v(xmacro.xpair4.rbl_a) v(xmacro.xpair4.rbl_b) v(xmacro.xpair5.rbl_a) v(xmacro.xpair5.rbl_b) v(xmacro.xpair6.rbl_a) v(xmacro.xpair6.rbl_b) v(xmacro.xpair7.rbl_a) v(xmacro.xpair7.rbl_b)
 + v(key_valid) v(test_done) v(test_pass) v(key_a0) v(key_a1) v(key_a2) v(key_a3) v(key_a4) v(key_a5) v(key_a6) v(key_a7) v(key_a8) v(key_a9) v(key_a10) v(key_a11) v(key_a12) v(key_a13) v(key_a14) v(key_a15) v(key_a16) v(key_a17) v(key_a18) v(key_a19) v(key_a20) v(key_a21) v(key_a22) v(key_a23) v(key_a24) v(key_a25) v(key_a26) v(key_a27) v(key_a28) v(key_a29) v(key_a30) v(key_a31) v(key_a32) v(key_a33) v(key_a34) v(key_a35) v(key_a36) v(key_a37) v(key_a38) v(key_a39) v(key_a40) v(key_a41) v(key_a42) v(key_a43) v(key_a44) v(key_a45) v(key_a46) v(key_a47) v(key_a48) v(key_a49) v(key_a50) v(key_a51) v(key_a52) v(key_a53) v(key_a54) v(key_a55) v(key_a56) v(key_a57) v(key_a58) v(key_a59) v(key_a60) v(key_a61) v(key_a62) v(key_a63) v(key_a64) v(key_a65) v(key_a66) v(key_a67) v(key_a68) v(key_a69) v(key_a70) v(key_a71) v(key_a72) v(key_a73) v(key_a74) v(key_a75) v(key_a76) v(key_a77) v(key_a78) v(key_a79) v(key_a80) v(key_a81) v(key_a82) v(key_a83) v(key_a84) v(key_a85) v(key_a86) v(key_a87) v(key_a88) v(key_a89) v(key_a90) v(key_a91) v(key_a92) v(key_a93) v(key_a94) v(key_a95) v(key_a96) v(key_a97) v(key_a98) v(key_a99) v(key_a100) v(key_a101) v(key_a102) v(key_a103) v(key_a104) v(key_a105) v(key_a106) v(key_a107) v(key_a108) v(key_a109) v(key_a110) v(key_a111) v(key_a112) v(key_a113) v(key_a114) v(key_a115) v(key_a116) v(key_a117) v(key_a118) v(key_a119) v(key_a120) v(key_a121) v(key_a122) v(key_a123) v(key_a124) v(key_a125) v(key_a126) v(key_a127)
 tran 1n 14.5u 0 5n
@@ -192,8 +192,8 @@ while cycle < 145
   meas tran supply find v(vdd) at=$&t_mid
   meas tran we_level find v(we) at=$&t_mid
   meas tran sleep_level max v(sleep) from=$&t_start to=$&t_end
-  meas tran low_0 min v(xmacro.xpair3.xcore.xcell_a.q) from=$&t_start to=$&t_end
-  meas tran high_0 max v(xmacro.xpair3.xcore.xcell_a.q) from=$&t_start to=$&t_end
+  meas tran low_0 min v(xmacro.xpair3.xcore.xcell_a_q) from=$&t_start to=$&t_end
+  meas tran high_0 max v(xmacro.xpair3.xcore.xcell_a_q) from=$&t_start to=$&t_end
   set low_text = "$&low_0"
   set high_text = "$&high_0"
   let row = 1

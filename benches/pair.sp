@@ -2,7 +2,7 @@ wavid column pair read at the point and enrolment at 1.8 V, 27 C
 .include $ROOT/benches/pair_fixture.inc
 
 * every cell holds one, as after the write of ones
-.ic v(xpair.xcore.xcell_a.q)={vdd} v(xpair.xcore.xcell_a.qb)=0
+.ic v(xpair.xcore.xcell_a_q)={vdd} v(xpair.xcore.xcell_a_qb)=0
 .ic v(xpair.xcell_a1.q)={vdd} v(xpair.xcell_a1.qb)=0
 .ic v(xpair.xcell_a2.q)={vdd} v(xpair.xcell_a2.qb)=0
 .ic v(xpair.xcell_a3.q)={vdd} v(xpair.xcell_a3.qb)=0
@@ -18,7 +18,7 @@ wavid column pair read at the point and enrolment at 1.8 V, 27 C
 .ic v(xpair.xcell_a13.q)={vdd} v(xpair.xcell_a13.qb)=0
 .ic v(xpair.xcell_a14.q)={vdd} v(xpair.xcell_a14.qb)=0
 .ic v(xpair.xcell_a15.q)={vdd} v(xpair.xcell_a15.qb)=0
-.ic v(xpair.xcore.xcell_b.q)={vdd} v(xpair.xcore.xcell_b.qb)=0
+.ic v(xpair.xcore.xcell_b_q)={vdd} v(xpair.xcore.xcell_b_qb)=0
 .ic v(xpair.xcell_b1.q)={vdd} v(xpair.xcell_b1.qb)=0
 .ic v(xpair.xcell_b2.q)={vdd} v(xpair.xcell_b2.qb)=0
 .ic v(xpair.xcell_b3.q)={vdd} v(xpair.xcell_b3.qb)=0

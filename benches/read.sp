@@ -57,7 +57,7 @@ rraddr2 low raddr2 1k
 rraddr3 low raddr3 1k
 
 * every cell holds one; the bitlines start at full swing
-.ic v(xpair.xcore.xcell_a.q)={vdd} v(xpair.xcore.xcell_a.qb)=0
+.ic v(xpair.xcore.xcell_a_q)={vdd} v(xpair.xcore.xcell_a_qb)=0
 .ic v(xpair.xcell_a1.q)={vdd} v(xpair.xcell_a1.qb)=0
 .ic v(xpair.xcell_a2.q)={vdd} v(xpair.xcell_a2.qb)=0
 .ic v(xpair.xcell_a3.q)={vdd} v(xpair.xcell_a3.qb)=0
@@ -73,7 +73,7 @@ rraddr3 low raddr3 1k
 .ic v(xpair.xcell_a13.q)={vdd} v(xpair.xcell_a13.qb)=0
 .ic v(xpair.xcell_a14.q)={vdd} v(xpair.xcell_a14.qb)=0
 .ic v(xpair.xcell_a15.q)={vdd} v(xpair.xcell_a15.qb)=0
-.ic v(xpair.xcore.xcell_b.q)={vdd} v(xpair.xcore.xcell_b.qb)=0
+.ic v(xpair.xcore.xcell_b_q)={vdd} v(xpair.xcore.xcell_b_qb)=0
 .ic v(xpair.xcell_b1.q)={vdd} v(xpair.xcell_b1.qb)=0
 .ic v(xpair.xcell_b2.q)={vdd} v(xpair.xcell_b2.qb)=0
 .ic v(xpair.xcell_b3.q)={vdd} v(xpair.xcell_b3.qb)=0
@@ -98,12 +98,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 
 .control
 save v(pair_supply) v(clk) v(dout) v(xpair.rbl_a) v(xpair.rbl_b) i(vpair) i(vshared)
-+ v(xpair.xcore.xsense.win_a) v(xpair.xcore.xsense.win_b)
-+ @m.xpair.xcore.xprecharge.xpre_a.msky130_fd_pr__pfet_01v8[id]
-+ @m.xpair.xcore.xprecharge.xpre_b.msky130_fd_pr__pfet_01v8[id]
++ v(xpair.xcore.xsense_win_a) v(xpair.xcore.xsense_win_b)
 
-* a pair without mismatch is exactly balanced and leaves the strongarm metastable, so cell a's m8 gets 0.5 mV more threshold (about 5 mV at sae at tt)
-alter @m.xpair.xcore.xcell_a.xm8.msky130_fd_pr__nfet_01v8[delvto]=0.0005
 tran 0.1n 300n
 let supply = v(pair_supply)[0]
 let half = supply / 2
@@ -120,7 +116,7 @@ if high_time > equal_time
 end
 
 * clock rise to dout valid: the StrongARM's decision, and the latch's last move if it moved
-let split = abs(v(xpair.xcore.xsense.win_a) - v(xpair.xcore.xsense.win_b))
+let split = abs(v(xpair.xcore.xsense_win_a) - v(xpair.xcore.xsense_win_b))
 meas tran clock_rise when v(clk)=$&half rise=1
 meas tran decided when split=$&half rise=1 from=150n to=200n
 meas tran dout_high max v(dout) from=150n to=200n
@@ -138,11 +134,12 @@ let cycle_ns = precharge_ns + read_ns
 * second cycle, from the falling clock edge, with an eighth of the shared blocks
 meas tran pair_charge integ i(vpair) from=200n to=300n
 meas tran shared_charge integ i(vshared) from=200n to=300n
-let precharge_current = @m.xpair.xcore.xprecharge.xpre_a.msky130_fd_pr__pfet_01v8[id] + @m.xpair.xcore.xprecharge.xpre_b.msky130_fd_pr__pfet_01v8[id]
-meas tran precharge_charge integ precharge_current from=200n to=300n
+* the extracted core renumbers its devices, so the precharge share is the pair's whole draw while
+* the clock is low, which also holds the reset of the sense amplifier and the enable drivers
+meas tran precharge_charge integ i(vpair) from=200n to=250n
 let pair_pj = -1e12 * supply * pair_charge
 let shared_pj = -1e12 * supply * shared_charge
-let precharge_pj = 1e12 * supply * precharge_charge
+let precharge_pj = -1e12 * supply * precharge_charge
 let energy_pj = pair_pj + shared_pj / 8
 
 echo "cycle_ns = $&cycle_ns"

@@ -40,9 +40,7 @@ xdriver_a d_a wr_phase wbl_a wblb_a vvdd vss wavid_write_driver
 xdriver_b d_b wr_phase wbl_b wblb_b vvdd vss wavid_write_driver
 
 * estimated wiring, metal 2 at 0.1 fF/um
-* read bitlines, 16 cell pitches of 2.5 um, drawn in full in the core: remove once it is extracted
-cwire_rbl_a rbl_a vss 4f
-cwire_rbl_b rbl_b vss 4f
+* the read bitlines get none, because the extracted core draws them in full
 
 * write bitlines, 16 cell pitches of 2.5 um
 cwire_wbl_a wbl_a vss 4f

@@ -2,7 +2,7 @@ pattern: column pair of 16 rows, one cell of each row on and the other off, read
 .include $ROOT/benches/pair_fixture.inc
 
 * even rows hold a on and b off, odd rows the reverse
-.ic v(xpair.xcore.xcell_a.q)={vdd} v(xpair.xcore.xcell_a.qb)=0 v(xpair.xcore.xcell_b.q)=0 v(xpair.xcore.xcell_b.qb)={vdd}
+.ic v(xpair.xcore.xcell_a_q)={vdd} v(xpair.xcore.xcell_a_qb)=0 v(xpair.xcore.xcell_b_q)=0 v(xpair.xcore.xcell_b_qb)={vdd}
 .ic v(xpair.xcell_b1.q)={vdd} v(xpair.xcell_b1.qb)=0 v(xpair.xcell_a1.q)=0 v(xpair.xcell_a1.qb)={vdd}
 .ic v(xpair.xcell_a2.q)={vdd} v(xpair.xcell_a2.qb)=0 v(xpair.xcell_b2.q)=0 v(xpair.xcell_b2.qb)={vdd}
 .ic v(xpair.xcell_b3.q)={vdd} v(xpair.xcell_b3.qb)=0 v(xpair.xcell_a3.q)=0 v(xpair.xcell_a3.qb)={vdd}

@@ -62,7 +62,7 @@ cload_sae_in sae_in 0 18f
 cload_wr_phase wr_phase 0 28f
 
 * every cell holds one
-.ic v(xpair.xcore.xcell_a.q)={vdd} v(xpair.xcore.xcell_a.qb)=0 v(xpair.xcore.xcell_b.q)={vdd} v(xpair.xcore.xcell_b.qb)=0
+.ic v(xpair.xcore.xcell_a_q)={vdd} v(xpair.xcore.xcell_a_qb)=0 v(xpair.xcore.xcell_b_q)={vdd} v(xpair.xcore.xcell_b_qb)=0
 .ic v(xpair.xcell_a1.q)={vdd} v(xpair.xcell_a1.qb)=0 v(xpair.xcell_b1.q)={vdd} v(xpair.xcell_b1.qb)=0
 .ic v(xpair.xcell_a2.q)={vdd} v(xpair.xcell_a2.qb)=0 v(xpair.xcell_b2.q)={vdd} v(xpair.xcell_b2.qb)=0
 .ic v(xpair.xcell_a3.q)={vdd} v(xpair.xcell_a3.qb)=0 v(xpair.xcell_b3.q)={vdd} v(xpair.xcell_b3.qb)=0
