@@ -1,7 +1,6 @@
 import sys
 import klayout.db as db
 
-HIERARCHICAL = "--hierarchical" in sys.argv
 OUTPUT = next((a for a in sys.argv[1:] if a.endswith(".gds")), "build/gds/wavid_core.gds")
 
 LAYERS = {
@@ -21,12 +20,11 @@ PITCH = 0.60       # track pitch
 LINE = 0.40        # met3 riser
 LINE_PITCH = 0.80
 GAP = 0.60         # diffusion gap between tiles
-YN = 0.0           # nmos diffusions rest on this line
-YP = 5.0           # pmos diffusions hang from this line
 PAD = 0.45         # gate contact centre from the diffusion edge
+EDGE = 1.0         # outer track centre from the diffusion edge
+BACK = 0.60        # gap between rows that stand back to back
 BITLINE = 40.0     # 16 cell pitches of 2.5 um
-CLEAR = 1.5        # bitline spacing to other tracks and risers
-SPLIT = 0.8        # a to b bitline track spacing
+PLATE = 2.44       # half width of the lift capacitor plate
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -34,186 +32,68 @@ top = layout.create_cell("wavid_core")
 index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
 
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def box(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def snap(value):
     return round(value / 0.005) * 0.005
 
 
-# net terminals: (x, row, net, via y hook) gathered while tiles are drawn
-terminals = []
-tap_boxes = {"n": [], "p": []}
-diff_boxes = {"n": [], "p": []}
+# placement, axis outward, drawn for the a half
+# each band is an nmos and a pmos row facing one channel, and the b half mirrors the a half with a and b exchanged
+# a tile is (w, l, nets) with diffusion and gate nets alternating, None a tap and "" an uncontacted series node
+CENTRE = {
+    "nl": (0.42, 0.15, ["pch", "pch_in", "vss", "sae_in", "sae_n"]),
+    "pl": (0.42, 0.15, ["vvdd", "pch_n", "rbl_a", "pch_n", "rbl_b", "pch_n", "vvdd"]),
+    # sense input pair, common centroid with a shorted dummy at each end
+    "ns": (1.5, 0.5, ["tail", "tail", "tail", "rbl_a", "drain_a", "rbl_a", "tail", "rbl_b", "drain_b", "rbl_b", "tail",
+                      "rbl_b", "drain_b", "rbl_b", "tail", "rbl_a", "drain_a", "rbl_a", "tail", "tail", "tail"]),
+}
+HALF = {
+    # the second enable stages are split into two halves, one on each side, so that both paths load the two sides alike
+    "nl": [(0.5, 0.15, ["pch_n", "pch", "vss", "sae_n", "sae"]),
+           (0.42, 0.15, ["vss", "hold_b", "hold_a", "win_a", "vss", "hold_a", "dout"]),
+           None],
+    "pl": [(0.84, 0.15, ["pch", "pch_in", "vvdd"], ["sae_n", "sae_in", "vvdd"]),
+           (1.0, 0.15, ["pch_n", "pch", "vvdd", "sae_n", "sae"]),
+           (1.26, 0.15, ["hold_a", "hold_b", "", "win_a", "vvdd"]),
+           (0.84, 0.15, ["vvdd", "hold_a", "dout"]),
+           None],
+    "ps": [(1.0, [0.3, 0.5], ["vvdd", "latch_b", "latch_a", "sae", "vvdd"]),
+           (0.84, 0.15, ["vvdd", "latch_a", "win_a"]),
+           None],
+    "ns": [(2.0, 0.15, ["tail", "sae", "vss"]),
+           (0.42, 0.5, ["tail", "win_a", "drain_a"]),
+           (4.0, 0.3, ["drain_a", "latch_b", "latch_a"]),
+           (0.42, 0.15, ["vss", "latch_a", "win_a"]),
+           None],
+    "nc": [(0.42, 0.3, ["rbl_a", "rwl0", "mid_a"]),
+           (0.84, 0.15, ["mid_a", "q_a", "vss"]),
+           (0.42, 0.15, ["wbl_a", "wwl", "q_a"]),
+           (0.64, 0.15, ["q_a", "qb_a", "vss", "q_a", "qb_a"]),
+           (0.42, 0.15, ["qb_a", "wwl", "wblb_a"]),
+           None],
+    "pc": [("skip", 4.3),
+           (0.42, 0.15, ["q_a", "qb_a", "vvdd", "q_a", "qb_a"]),
+           None],
+}
+BANDS = [("nl", "pl", "enable"), ("ps", "ns", "sense"), ("nc", "pc", "cell")]
 
-
-def contacts_in(cell, x, y1, y2, row):
-    count = int((y2 - y1 - 0.29) / 0.34 + 1e-6) + 1
-    span = (count - 1) * 0.34 + 0.17
-    start = y1 + (y2 - y1 - span) / 2 + 0.085
-    ys = [snap(start + k * 0.34) for k in range(count)]
-    for y in ys:
-        square(cell, "licon", x, y, 0.17)
-    box(cell, "li", x - 0.085, ys[0] - 0.165, x + 0.085, ys[-1] + 0.165)
-    # mcon spacing is 0.19, so every other licon gets one, starting at the channel side
-    order = ys if row == "n" else ys[::-1]
-    for y in order[::2]:
-        square(cell, "mcon", x, y, 0.17)
-    far = order[::2][-1]
-    return far + 0.145 if row == "n" else far - 0.145
-
-
-def tile(name, row, x, w, seq, l=0.15):
-    """Draw one device tile from the left edge x: seq alternates diffusion and gate nets."""
-    cell = layout.create_cell(name) if HIERARCHICAL else top
-    if HIERARCHICAL:
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    lengths = l if isinstance(l, list) else [l] * (len(seq) // 2)
-    y1, y2 = (YN, YN + w) if row == "n" else (YP - w, YP)
-    edge = y1 if row == "n" else y2
-    sign = -1 if row == "n" else 1
-    width = SD * (len(seq) // 2 + 1) + sum(lengths)
-    box(cell, "diff", x, y1, x + width, y2)
-    diff_boxes[row].append((x, y1, x + width, y2))
-    cursor = x
-    for position, net in enumerate(seq):
-        if position % 2 == 0:
-            centre = snap(cursor + SD / 2)
-            terminals.append((centre, row, net, contacts_in(cell, centre, y1, y2, row), cell))
-            cursor += SD
-        else:
-            gate = lengths[position // 2]
-            centre = snap(cursor + gate / 2)
-            pad_y = edge + sign * PAD
-            box(cell, "poly", cursor, y1 - 0.13 if row == "p" else pad_y - 0.165,
-                cursor + gate, y2 + 0.13 if row == "n" else pad_y + 0.165)
-            half = max(gate / 2, 0.135)
-            box(cell, "poly", centre - half, pad_y - 0.165, centre + half, pad_y + 0.165)
-            square(cell, "licon", centre, pad_y, 0.17)
-            box(cell, "li", centre - 0.085, pad_y - 0.165, centre + 0.085, pad_y + 0.165)
-            square(cell, "mcon", centre, pad_y, 0.17)
-            box(cell, "npc", centre - 0.185 - max(0, gate / 2 - 0.135), pad_y - 0.185,
-                centre + 0.185 + max(0, gate / 2 - 0.135), pad_y + 0.185)
-            terminals.append((centre, row, net, pad_y - sign * 0.145, cell))
-            cursor += gate
-    return x + width + GAP
-
-
-def tap(name, row, x, net):
-    cell = layout.create_cell(name) if HIERARCHICAL else top
-    if HIERARCHICAL:
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    y1, y2 = (YN, YN + 1.0) if row == "n" else (YP - 1.0, YP)
-    box(cell, "tap", x, y1, x + SD, y2)
-    tap_boxes[row].append((x, y1, x + SD, y2))
-    centre = snap(x + SD / 2)
-    terminals.append((centre, row, net, contacts_in(cell, centre, y1, y2, row), cell))
-    return x + SD + GAP
-
-
-# placement, outer edge to the axis, drawn for the a half
-# the enable drivers sit at the outer edge, away from the sense nets, because sae_n and sae_in switch on the b side only
-# the b half is its mirror image with a and b exchanged, and carries the sense enable path in place of the precharge one
-def half(side, enable):
-    inner, driven, source = enable
-    out = "dout" if side == "a" else "qb"
-    n_row = [
-        (None, None, ["vss"]),
-        (0.42, 0.15, [inner, source, "vss"]),
-        (1.0, 0.15, [driven, inner, "vss"]),
-        (None, None, ["vss"]),
-        (0.42, 0.15, ["wbl_a", "wwl", "q_a"]),
-        (0.64, 0.15, ["q_a", "qb_a", "vss", "q_a", "qb_a"]),
-        (0.42, 0.15, ["wblb_a", "wwl", "qb_a"]),
-        (0.42, 0.15, ["win_a", "latch_a", "vss"]),
-        (0.42, 0.15, ["hold_a", "win_a", "vss", "hold_b", "hold_a"]),
-        (0.42, 0.15, [out, "hold_a", "vss"]),
-        (None, None, ["vss"]),
-        (0.42, 0.5, ["drain_a", "win_a", "tail"]),
-        (2.0, 0.3, ["drain_a", "latch_b", "latch_a", "latch_b", "drain_a"]),
-        (2.0, 0.15, ["vss", "sae", "tail"]),
-        (None, None, ["vss"]),
-        (0.84, 0.15, ["mid_a", "q_a", "vss"]),
-        (0.42, 0.3, ["rbl_a", "rwl0", "mid_a"]),
-    ]
-    p_row = [
-        (None, None, ["vvdd"]),
-        (0.84, 0.15, [inner, source, "vvdd"]),
-        (2.0, 0.15, [driven, inner, "vvdd"]),
-        (None, None, ["vvdd"]),
-        (0.42, 0.15, ["q_a", "qb_a", "vvdd", "q_a", "qb_a"]),
-        (None, None, ["vvdd"]),
-        (0.84, 0.15, ["win_a", "latch_a", "vvdd"]),
-        (1.26, 0.15, ["vvdd", "win_a", "stack_a", "hold_b", "hold_a"]),
-        (0.84, 0.15, [out, "hold_a", "vvdd"]),
-        (1.0, 0.5, ["latch_a", "sae", "vvdd"]),
-        (1.0, 0.3, ["latch_a", "latch_b", "vvdd"]),
-        (0.42, 0.15, ["rbl_a", "pch_n", "vvdd"]),
-        (None, None, ["vvdd"]),
-    ]
-    swap = {"_a": "_" + side, "_b": "_b" if side == "a" else "_a"}
-    fix = lambda nets: [n[:-2] + swap[n[-2:]] if n[-2:] in swap else n for n in nets]
-    return [(row, [(w, l, fix(nets)) for w, l, nets in devices]) for row, devices in (("n", n_row), ("p", p_row))]
-
-
-def width_of(w, l, seq):
-    if w is None:
-        return SD + GAP
-    gates = len(seq) // 2
-    return SD * (gates + 1) + (l * gates) + GAP
-
-
-# sense input pair, common centroid ABBA with a shorted dummy at each end
-PAIR = ["tail", "tail", "tail", "rbl_a", "drain_a", "rbl_a", "tail", "rbl_b", "drain_b", "rbl_b", "tail",
-        "rbl_b", "drain_b", "rbl_b", "tail", "rbl_a", "drain_a", "rbl_a", "tail", "tail", "tail"]
-pair_width = width_of(1.5, 0.5, PAIR) - GAP
-EQUALISE = ["rbl_a", "pch_n", "rbl_b"]
-equalise_width = width_of(0.42, 0.15, EQUALISE) - GAP
-
-tile("input_pair", "n", snap(-pair_width / 2), 1.5, PAIR, 0.5)
-tile("equalise", "p", snap(-equalise_width / 2), 0.42, EQUALISE)
-
-for side, enable, mirror in (("a", ("pch", "pch_n", "pch_in"), -1), ("b", ("sae_n", "sae", "sae_in"), 1)):
-    for row, devices in half(side, enable):
-        centre_width = pair_width if row == "n" else equalise_width
-        x = centre_width / 2 + GAP
-        for number, (w, l, nets) in enumerate(reversed(devices)):
-            size = width_of(w, l, nets)
-            left = x if mirror > 0 else -x - size + GAP
-            left = snap(left)
-            nets_drawn = nets if mirror > 0 else nets[::-1]
-            label = f"tile_{row}{number}_{side}"
-            if w is None:
-                tap(label, row, left, nets[0])
-            else:
-                tile(label, row, left, w, nets_drawn, l)
-            x += size
-
-# implants and well
-for row, own, opposite in (("n", "nsdm", "psdm"), ("p", "psdm", "nsdm")):
-    devices = db.Region()
-    for b in diff_boxes[row] + tap_boxes[row]:
-        devices.insert(db.DBox(*b).to_itype(layout.dbu))
-    extent = devices.bbox().enlarged(125)
-    taps = db.Region()
-    for b in tap_boxes[row]:
-        taps.insert(db.DBox(*b).to_itype(layout.dbu).enlarged(125))
-    top.shapes(index[opposite]).insert(taps)
-    top.shapes(index[own]).insert(db.Region(extent) - taps)
-    if row == "p":
-        top.shapes(index["nwell"]).insert(devices.bbox().enlarged(300))
-
-# routing channels: nmos below, pmos above, met3 risers for nets in both
-nets_by_row = {"n": {}, "p": {}}
-for x, row, net, hook, cell in terminals:
-    nets_by_row[row].setdefault(net, []).append(x)
-both = sorted(set(nets_by_row["n"]) & set(nets_by_row["p"]))
-SUPPLY = {"n": "vss", "p": "vvdd"}
+# channel tracks, bottom row to top row, with the nets of one entry sharing a track
+# pairs that cross the axis take two adjacent tracks between supply tracks, so that both see the same neighbours
+TRACKS = {
+    "enable": [["vss"], ["dout", "qb"], ["vss"], ["hold_a"], ["hold_b"], ["vvdd"], ["win_a", "win_b"],
+               ["pch_in", "sae_in"], ["pch"], ["sae_n"], ["sae"], ["pch_n"], ["rbl_a", "rbl_b"], ["vvdd"]],
+    "sense": [["sae"], ["vvdd"], ["latch_a"], ["latch_b"], ["vss"], ["win_a", "win_b"], ["rbl_a"], ["rbl_b"], ["vss"],
+              ["drain_a"], ["drain_b"], ["vss"], ["tail"]],
+    "cell": [["vss"], ["rbl_a", "rbl_b"], ["rwl0"], ["mid_a", "mid_b"], ["wwl"], ["wbl_a", "wbl_b"],
+             ["wblb_a", "wblb_b"], ["q_a", "q_b"], ["qb_a", "qb_b"], ["vvdd"]],
+}
 
 
 def mirror_name(net):
@@ -221,175 +101,264 @@ def mirror_name(net):
         return net[:-2] + "_b"
     if net.endswith("_b"):
         return net[:-2] + "_a"
-    pairs = {"dout": "qb", "pch": "sae_n", "pch_in": "sae_in"}
+    pairs = {"dout": "qb", "pch_in": "sae_in"}
     pairs.update({b: a for a, b in pairs.items()})
     return pairs.get(net, net)
 
 
-def mirrored(span):
-    return (-span[1], -span[0])
+def strip(net):
+    return net if isinstance(net, tuple) else (net, SD)
 
 
-def union(first, second):
-    return (min(first[0], second[0]), max(first[1], second[1]))
+def width_of(w, l, nets):
+    gates = len(nets) // 2
+    lengths = l if isinstance(l, list) else [l] * gates
+    return sum(strip(n)[1] for n in nets[::2]) + sum(lengths)
 
 
-def apart(first, second):
-    return first[1] + 0.4 < second[0] or second[1] + 0.4 < first[0]
+# rows and channels from the bottom up: a bottom row hangs from its top edge, a top row rests on its bottom edge
+rows = {}
+track_ys = {}
+tallest = {}
+y = 0.0
+for low, high, channel in BANDS:
+    for row in (low, high):
+        tallest[row] = max(t[0] for t in HALF[row] + [CENTRE.get(row)] if t and t[0] != "skip")
+    rows[low] = {"base": y + tallest[low], "up": False, "channel": channel}
+    first = y + tallest[low] + EDGE
+    for number, entry in enumerate(TRACKS[channel]):
+        for net in entry:
+            track_ys.setdefault((channel, net), []).append(first + PITCH * number)
+    base = first + PITCH * (len(TRACKS[channel]) - 1) + EDGE
+    rows[high] = {"base": base, "up": True, "channel": channel}
+    y = base + tallest[high] + BACK
+
+terminals = []
+diff_boxes = {}
+tap_boxes = {}
 
 
-# the sae riser carries both lift capacitors, so it runs up the axis
-# each bitline riser stands on the outermost bitline terminal, and other risers keep CLEAR from it
-# risers are placed on the a side and mirrored, so pch_n gets one on each side
-riser = {"sae": [0.0]}
-for net in ("rbl_a", "rbl_b"):
-    xs = nets_by_row["n"][net] + nets_by_row["p"][net]
-    riser[net] = [max(xs, key=abs)]
-wanted = {}
-for net in both:
-    if net in riser:
-        continue
-    xs = nets_by_row["n"][net] + nets_by_row["p"][net]
-    if mirror_name(net) == net:
-        wanted[net] = sum(x for x in xs if x < 0) / len([x for x in xs if x < 0])
-    elif sum(xs) < 0:
+def contacts(x, y1, y2, up):
+    count = int((y2 - y1 - 0.29) / 0.34 + 1e-6) + 1
+    span = (count - 1) * 0.34 + 0.17
+    start = y1 + (y2 - y1 - span) / 2 + 0.085
+    ys = [snap(start + k * 0.34) for k in range(count)]
+    for yc in ys:
+        square("licon", x, yc, 0.17)
+    box("li", x - 0.085, ys[0] - 0.165, x + 0.085, ys[-1] + 0.165)
+    # mcon spacing is 0.19, so every other licon gets one, starting at the channel side
+    order = ys if up else ys[::-1]
+    for yc in order[::2]:
+        square("mcon", x, yc, 0.17)
+    far = order[::2][-1]
+    return far + 0.145 if up else far - 0.145
+
+
+def tile(row, x, w, l, seq):
+    r = rows[row]
+    lengths = l if isinstance(l, list) else [l] * (len(seq) // 2)
+    y1, y2 = (r["base"], r["base"] + w) if r["up"] else (r["base"] - w, r["base"])
+    sign = -1 if r["up"] else 1
+    pad_y = r["base"] + sign * PAD
+    width = width_of(w, lengths, seq)
+    box("diff", x, y1, x + width, y2)
+    diff_boxes.setdefault(row, []).append((x, y1, x + width, y2))
+    cursor = x
+    for position, net in enumerate(seq):
+        if position % 2 == 0:
+            net, size = strip(net)
+            centre = snap(cursor + size / 2)
+            if net:
+                terminals.append((centre, row, net, contacts(centre, y1, y2, r["up"])))
+            cursor += size
+            continue
+        gate = lengths[position // 2]
+        centre = snap(cursor + gate / 2)
+        box("poly", cursor, min(pad_y - 0.165, y1 - 0.13), cursor + gate, max(pad_y + 0.165, y2 + 0.13))
+        half = max(gate / 2, 0.135)
+        box("poly", centre - half, pad_y - 0.165, centre + half, pad_y + 0.165)
+        square("licon", centre, pad_y, 0.17)
+        box("li", centre - 0.085, pad_y - 0.165, centre + 0.085, pad_y + 0.165)
+        square("mcon", centre, pad_y, 0.17)
+        box("npc", centre - 0.185 - max(0, gate / 2 - 0.135), pad_y - 0.185,
+            centre + 0.185 + max(0, gate / 2 - 0.135), pad_y + 0.185)
+        terminals.append((centre, row, net, pad_y - sign * 0.145))
+        cursor += gate
+
+
+def tap(row, x, net):
+    r = rows[row]
+    y1, y2 = (r["base"], r["base"] + 1.0) if r["up"] else (r["base"] - 1.0, r["base"])
+    box("tap", x, y1, x + SD, y2)
+    tap_boxes.setdefault(row, []).append((x, y1, x + SD, y2))
+    terminals.append((snap(x + SD / 2), row, net, contacts(snap(x + SD / 2), y1, y2, r["up"])))
+
+
+SUPPLY = {"nl": "vss", "ns": "vss", "nc": "vss", "pl": "vvdd", "ps": "vvdd", "pc": "vvdd"}
+for row in rows:
+    start = GAP / 2
+    if row in CENTRE:
+        w, l, nets = CENTRE[row]
+        start = width_of(w, l, nets) / 2
+        tile(row, snap(-start), w, l, nets)
+        start += GAP
+    for side in ("a", "b"):
+        x = start
+        for entry in HALF[row]:
+            if entry and entry[0] == "skip":
+                x += entry[1]
+                continue
+            size = SD if entry is None else width_of(entry[0], entry[1], entry[2])
+            left = snap(x if side == "b" else -x - size)
+            if entry is None:
+                tap(row, left, SUPPLY[row])
+            else:
+                w, l, nets = entry[:3]
+                if side == "b":
+                    nets = entry[3] if len(entry) > 3 else [mirror_name(n) if n else n for n in nets]
+                if side == "a":
+                    nets, l = nets[::-1], (l[::-1] if isinstance(l, list) else l)
+                tile(row, left, w, l, nets)
+            x += size + GAP
+
+# implants and wells: rows back to back share them
+implants = {"nsdm": db.Region(), "psdm": db.Region()}
+for row in rows:
+    own, opposite = ("nsdm", "psdm") if row[0] == "n" else ("psdm", "nsdm")
+    for b in diff_boxes.get(row, []):
+        implants[own].insert(db.DBox(*b).to_itype(layout.dbu).enlarged(125))
+    for b in tap_boxes.get(row, []):
+        implants[opposite].insert(db.DBox(*b).to_itype(layout.dbu).enlarged(125))
+for own, opposite in (("nsdm", "psdm"), ("psdm", "nsdm")):
+    taps = db.Region([db.DBox(*b).to_itype(layout.dbu).enlarged(125) for row in rows if row[0] == own[0]
+                      for b in tap_boxes.get(row, [])])
+    top.shapes(index[own]).insert((implants[own].sized(200).sized(-200) - taps).merged())
+for group in (("pl", "ps"), ("pc",)):
+    devices = db.Region()
+    for row in group:
+        for b in diff_boxes[row] + tap_boxes[row]:
+            devices.insert(db.DBox(*b).to_itype(layout.dbu))
+    top.shapes(index["nwell"]).insert(devices.bbox().enlarged(300))
+
+# routing
+by_channel = {}
+for x, row, net, hook in terminals:
+    by_channel.setdefault(rows[row]["channel"], {}).setdefault(net, []).append(x)
+assert {(c, n) for c, nets in by_channel.items() for n in nets} == set(track_ys)
+
+# the lift capacitors sit on the axis where the two middle pmos rows stand back to back
+cap_y = snap((rows["pl"]["base"] + tallest["pl"] + rows["ps"]["base"] - tallest["ps"]) / 2)
+
+# riser placement, axis outward, clear of the capacitor plate
+wanted = {"sae": 0.0}
+for net in sorted({n for c, n in track_ys}):
+    channels = [c for c in by_channel if net in by_channel[c]]
+    xs = [x for c in channels for x in by_channel[c][net]]
+    if net in ("vss", "vvdd"):
+        wanted[net] = -max(abs(x) for x in xs) - 1.0
+    elif net.startswith("rbl") and net.endswith("_a"):
+        wanted[net] = -max(abs(x) for x in by_channel["sense"][net])
+    elif len(channels) > 1 and net.endswith("_a"):
         wanted[net] = sum(xs) / len(xs)
-previous = 0.0
+    elif len(channels) > 1 and mirror_name(net) == net and net != "sae":
+        wanted[net] = sum(x for x in xs if x < 0) / len([x for x in xs if x < 0])
+riser = {"sae": [0.0]}
+previous = PLATE + 1.2 + LINE / 2 - LINE_PITCH
 for net in sorted(wanted, key=lambda n: abs(wanted[n])):
-    place = max(abs(wanted[net]), previous + LINE_PITCH)
-    if abs(place - abs(riser["rbl_a"][0])) < CLEAR:
-        place = abs(riser["rbl_a"][0]) + CLEAR
-    place = snap(place)
+    if net == "sae":
+        continue
+    place = snap(max(abs(wanted[net]), previous + LINE_PITCH))
     partner = mirror_name(net)
     riser[net] = [-place] + ([place] if partner == net else [])
     if partner != net:
         riser[partner] = [place]
     previous = place
 
-# every track is its own mirror image: a net and its partner share a track where they are apart,
-# and pairs that cross the axis take two tracks between supply shields, so both see the same neighbours
-spans = {"n": {}, "p": {}}
-for row in ("n", "p"):
-    for net, xs in nets_by_row[row].items():
+spans = {}
+for channel, nets in by_channel.items():
+    for net, xs in nets.items():
         xs = xs + riser.get(net, [])
-        spans[row][net] = (min(xs) - 0.2, max(xs) + 0.2)
-    for net in list(spans[row]):
-        partner = mirror_name(net)
-        if partner in spans[row]:
-            spans[row][net] = union(spans[row][net], mirrored(spans[row][partner]))
-
-tracks = {"n": [], "p": []}
-track_of = {}
-deeper = {}
-for row in ("n", "p"):
-    supply = SUPPLY[row]
-    crossing = sorted(net for net in spans[row] if net.endswith("_a") and not net.startswith("rbl")
-                      and mirror_name(net) in spans[row]
-                      and not apart(spans[row][net], spans[row][mirror_name(net)]))
-    track_of[(row, supply)] = []
-    for net in crossing:
-        partner = mirror_name(net)
-        for name in (supply, net, partner):
-            tracks[row].append([spans[row][supply if name == supply else name]])
-            track_of.setdefault((row, name), []).append(len(tracks[row]) - 1)
-        deeper[(row, net)] = deeper[(row, partner)] = len(tracks[row]) - 1
-    tracks[row].append([spans[row][supply]])
-    track_of[(row, supply)].append(len(tracks[row]) - 1)
-    shared = len(tracks[row])
-
-    rest = [n for n in spans[row] if (row, n) not in track_of and not n.startswith("rbl")]
-    for net in sorted(rest, key=lambda n: (-(spans[row][n][1] - spans[row][n][0]), n)):
-        if (row, net) in track_of:
-            continue
-        partner = mirror_name(net)
-        group = [net] + ([partner] if partner != net and partner in spans[row] else [])
-        for number in range(shared, len(tracks[row]) + 1):
-            if number == len(tracks[row]):
-                tracks[row].append([])
-            if all(apart(spans[row][g], taken) for g in group for taken in tracks[row][number]):
-                for g in group:
-                    tracks[row][number].append(spans[row][g])
-                    track_of[(row, g)] = [number]
-                break
+        spans[(channel, net)] = (min(xs) - 0.2, max(xs) + 0.2)
+for (channel, net), span in list(spans.items()):
+    other = spans.get((channel, mirror_name(net)), span)
+    spans[(channel, net)] = (min(span[0], -other[1]), max(span[1], -other[0]))
+for key, ys in track_ys.items():
+    for yt in ys:
+        box("met2", spans[key][0], yt - TRACK / 2, spans[key][1], yt + TRACK / 2)
 
 
-# the bitlines take the innermost tracks, clear of other tracks, so that the gate straps stay short
-# the a and b tracks are mirror images and differ only in depth
-def depth_y(row, number):
-    if row == "n":
-        return YN - 1.0 - SPLIT - CLEAR - PITCH * number
-    return YP + 1.0 + CLEAR + PITCH * number
+def apart(first, second):
+    return first[1] + 0.4 < second[0] or second[1] + 0.4 < first[0]
 
 
-def track_ys(row, net):
-    if net in ("rbl_a", "rbl_b"):
-        depth = SPLIT if (row, net) == ("n", "rbl_b") else 0.0
-        return [YN - 1.0 - depth if row == "n" else YP + 1.0]
-    return [depth_y(row, number) for number in track_of[(row, net)]]
+for channel, entries in TRACKS.items():
+    for entry in entries:
+        for first in entry:
+            for second in entry:
+                assert first == second or apart(spans[(channel, first)], spans[(channel, second)]), (first, second)
 
+# straps of a crossing pair reach both tracks of the pair, so that both carry the same metal
+straps = []
+for x, row, net, hook in terminals:
+    channel = rows[row]["channel"]
+    ys = track_ys[(channel, net)]
+    up = rows[row]["up"]
+    near = max(ys) if up else min(ys)
+    partner = track_ys.get((channel, mirror_name(net)))
+    reach = ys
+    if partner and partner != ys and not apart(spans[(channel, net)], spans[(channel, mirror_name(net))]):
+        reach = ys + partner
+    if net in ("vss", "vvdd"):
+        near = max(ys) if up else min(ys)
+        reach = [near]
+        ys = [near]
+    end = min(reach) - 0.16 if up else max(reach) + 0.16
+    box("met1", x - STRAP / 2, hook, x + STRAP / 2, end)
+    straps.append((x, row, net, min(hook, end), max(hook, end)))
+    for yt in ys:
+        square("via1", x, yt, 0.15)
+# straps that meet from the two rows of a channel
+for first in straps:
+    for second in straps:
+        if first[1] < second[1] and abs(first[0] - second[0]) < STRAP + 0.14:
+            low, high = max(first[3], second[3]), min(first[4], second[4])
+            assert first[2] == second[2] or high + 0.14 < low, (first, second)
+            if high > low:
+                box("met1", min(first[0], second[0]) - STRAP / 2, low, max(first[0], second[0]) + STRAP / 2, high)
 
-def track_y(row, net):
-    return track_ys(row, net)[0]
-
-
-deepest = track_y("n", "rbl_b")
-for row in ("n", "p"):
-    for net in nets_by_row[row]:
-        low, high = spans[row][net]
-        for y in track_ys(row, net):
-            box(top, "met2", low, y - TRACK / 2, high, y + TRACK / 2)
-
-# straps of a crossing pair, and of both bitlines, all reach the deeper track of the two, so that both carry the same metal
-for x, row, net, hook, cell in terminals:
-    ys = track_ys(row, net)
-    if (row, net) in (("n", "rbl_a"), ("n", "rbl_b")):
-        outer = deepest
-    elif (row, net) in deeper:
-        outer = depth_y(row, deeper[(row, net)])
-    else:
-        outer = min(ys) if row == "n" else max(ys)
-    end = outer - 0.16 if row == "n" else outer + 0.16
-    box(cell, "met1", x - STRAP / 2, hook, x + STRAP / 2, end)
-    for y in ys:
-        square(cell, "via1", x, y, 0.15)
-
-bottom = {net: track_y("n", net) for net in riser}
-upper = {net: track_y("p", net) for net in riser}
+# risers
 for net, xs in riser.items():
+    ys = [yt for (c, n), tys in track_ys.items() if n == net for yt in tys]
+    low, high = min(ys), max(ys)
+    if net.startswith("rbl"):
+        high = low + BITLINE - 0.4
+        bitline_top = high
     for x in xs:
-        y1, y2 = bottom[net], upper[net]
-        if net in ("rbl_a", "rbl_b"):
-            y1 = deepest
-            y2 = y1 + BITLINE - 0.2
-        box(top, "met3", x - LINE / 2, y1 - 0.2, x + LINE / 2, y2 + 0.2)
-        for y in (bottom[net], upper[net]):
-            square(top, "via2", x, y, 0.2)
+        box("met3", x - LINE / 2, low - 0.2, x + LINE / 2, high + 0.2)
+        for yt in ys:
+            square("via2", x, yt, 0.2)
 
 # lift capacitors, bottom plate on sae and top plate to each bitline
-channel_top = depth_y("p", len(tracks["p"]) - 1) + TRACK / 2
-plate_y = snap(channel_top + 2.0)
-box(top, "met3", -2.44, plate_y, 2.44, plate_y + 1.68)
-box(top, "met3", -LINE / 2, upper["sae"], LINE / 2, plate_y + 0.5)
+box("met3", -PLATE, cap_y - 0.84, PLATE, cap_y + 0.84)
 for sign, net in ((-1, "rbl_a"), (1, "rbl_b")):
-    cx, cy = sign * 1.6, plate_y + 0.84
-    box(top, "capm", cx - 0.7, cy - 0.7, cx + 0.7, cy + 0.7)
+    cx = sign * 1.6
+    box("capm", cx - 0.7, cap_y - 0.7, cx + 0.7, cap_y + 0.7)
     for dx in (-0.2, 0.2):
         for dy in (-0.2, 0.2):
-            square(top, "via3", cx + dx, cy + dy, 0.2)
-    box(top, "met4", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
-    box(top, "met4", min(cx, riser[net][0]), cy - 0.25, max(cx, riser[net][0]), cy + 0.25)
-    box(top, "met4", riser[net][0] - 0.25, cy - 0.25, riser[net][0] + 0.25, cy + 0.25)
-    square(top, "via3", riser[net][0], cy, 0.2)
+            square("via3", cx + dx, cap_y + dy, 0.2)
+    box("met4", cx - 0.5, cap_y - 0.5, cx + 0.5, cap_y + 0.5)
+    box("met4", min(cx, riser[net][0]), cap_y - 0.25, max(cx, riser[net][0]), cap_y + 0.25)
+    box("met4", riser[net][0] - 0.25, cap_y - 0.25, riser[net][0] + 0.25, cap_y + 0.25)
+    square("via3", riser[net][0], cap_y, 0.2)
 
 # port labels
-for net in ("wbl_a", "wblb_a", "wbl_b", "wblb_b", "wwl", "rwl0", "pch_in", "sae_in", "dout", "vss"):
-    row = "n"
-    xs = nets_by_row[row][net]
-    top.shapes(index["met2.label"]).insert(db.DText(net, db.DTrans(db.DVector(min(xs), track_y(row, net)))))
-xs = nets_by_row["p"]["vvdd"]
-top.shapes(index["met2.label"]).insert(db.DText("vvdd", db.DTrans(db.DVector(min(xs), track_y("p", "vvdd")))))
+for channel, net in (("cell", "wbl_a"), ("cell", "wblb_a"), ("cell", "wbl_b"), ("cell", "wblb_b"), ("cell", "wwl"),
+                     ("cell", "rwl0"), ("enable", "pch_in"), ("enable", "sae_in"), ("enable", "dout"),
+                     ("sense", "vss"), ("sense", "vvdd")):
+    x = min(by_channel[channel][net])
+    top.shapes(index["met2.label"]).insert(db.DText(net, db.DTrans(db.DVector(x, track_ys[(channel, net)][0]))))
 for net in ("rbl_a", "rbl_b"):
-    top.shapes(index["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(riser[net][0], deepest + BITLINE - 0.5))))
+    top.shapes(index["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(riser[net][0], bitline_top))))
 
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}")
