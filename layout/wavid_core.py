@@ -15,7 +15,7 @@ LAYERS = {
 # drawn dimensions in um
 SD = 0.67          # source/drain strip, wide enough for a gate strap between two source/drain straps
 STRAP = 0.26       # met1 strap, encloses via1 by 0.055
-TRACK = 0.30       # met2 track
+TRACK = 0.28       # met2 track
 PITCH = 0.60       # track pitch
 LINE = 0.40        # met3 riser
 LINE_PITCH = 0.80
