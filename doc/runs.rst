@@ -174,6 +174,10 @@ The offset was measured on the nominal die (tt, 1.8 V, 27 C, no mismatch) with t
      - +2.8
    * - Same, bitlines to the sense nets deleted
      - 0.0 to 0.3
+   * - Compact core
+     - -1.86
+
+The bisection is now kept as the deck ``benches/core_offset.sp`` and is run with ``signoff sim signoff/core.toml core_offset --corner C``. On the mirror-image core it reads +1.08 mV at tt, where the first hand run gave +2.8 mV. On the compact core it reads -1.86 mV at tt, -1.86 mV at ss and -1.67 mV at ff.
 
 The pair bench was rerun on the mirror-image core as in the section above (tt, 1.8 V, 27 C, 2 draws). Ones were 0.63 and 0.50, the mean drop at sae 0.19 and 0.18 V, and one row of the first draw was decided against the bitline sign in both passes, with rbl_a 0.9 mV below rbl_b.
 
@@ -1092,6 +1096,104 @@ The read bench was run with ``signoff sim signoff/wavid.toml read --corner C --s
 The cycle stays far inside 200 ns, but the read energy at tt exceeds the 1 pJ of the energy row. The pair's own draw is about three times the schematic's, and it is taken at the two clock edges: on the nominal tt die, 284 fC in the 5 ns after the clock falls and 248 fC in the 5 ns after sae rises, with under 0.1 uA between them. Summed over every extracted capacitor that touches the net, sae carries 41 fF, pch_n 40 fF, the sense tail 31 fF, each StrongARM latch node 31 fF, each of win_a and win_b 18 fF and each inner enable node 14 fF. All of them swing the full supply in every cycle, sae, pch_n and the enable nodes on both edges.
 
 The pattern and readpath benches, which also hold the core, ran on the nominal tt die (``--samples 0``). The pattern bench read 0 wrong bits of 16, with the weakest on-cell 186 mV clear. The readpath bench's drop_v, taken when sae is half way up, fell from 0.173 V on the schematic to 0.046 V, and its sense delay rose from 6.21 to 6.57 ns.
+
+Compact core
+------------
+
+The core was redrawn in three bands, each an nmos and a pmos row facing one routing channel. The enable drivers, the output latch and the precharge devices are placed in the bottom band, the StrongARM in the middle one and the two row-0 cells on top. The pmos rows of the two lower bands stand back to back with the lift capacitors between them on the axis, and the second stage of each enable driver is split into two halves, one on each side of the axis. The core is 1688 um2 against 4291 um2, and ``signoff run signoff/core.toml`` passes DRC, LVS, core_cycle (52.4 ns at ss) and the planted riser-via fault. Each figure below is the sum of every extracted capacitor that touches the net in ``build/signoff/core/netlists/wavid_core.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Previous layout (fF)
+     - Compact core (fF)
+   * - sae
+     - 41.1
+     - 15.9
+   * - pch_n
+     - 39.5
+     - 8.6
+   * - xenable_pch
+     - 14.1
+     - 9.4
+   * - xenable_sae_n
+     - 14.2
+     - 10.0
+   * - xsense_tail
+     - 30.8
+     - 7.1
+   * - xsense_latch_a, xsense_latch_b
+     - 30.5, 30.6
+     - 12.9, 12.9
+   * - xsense_win_a, xsense_win_b
+     - 18.1, 18.1
+     - 8.5, 8.5
+   * - xsense_drain_a, xsense_drain_b
+     - 9.6, 9.5
+     - 6.4, 6.3
+   * - Sum of the nets above
+     - 256.2
+     - 106.6
+   * - xsense_hold_a, xsense_hold_b
+     - 29.1, 29.2
+     - 11.3, 11.3
+   * - rbl_a, rbl_b
+     - 11.4, 11.5
+     - 13.2, 13.3
+
+The bitlines gained about 2 fF each, mostly to vss and to each other. The read bench was run on the compact core as in the section above, with ``signoff sim signoff/wavid.toml read --corner C --samples 2`` on a copy of the branch ``extracted`` that holds the new ``layout/wavid_core.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Draw
+     - cycle_ns
+     - read_ns
+     - precharge_ns
+     - energy_pj
+     - pair_pj
+     - shared_pj
+     - precharge_pj
+   * - tt
+     - 1
+     - 7.81
+     - 6.52
+     - 1.30
+     - 0.866
+     - 0.720
+     - 1.174
+     - 0.446
+   * - tt
+     - 2
+     - 9.12
+     - 7.65
+     - 1.47
+     - 0.864
+     - 0.721
+     - 1.142
+     - 0.450
+   * - ss
+     - 1
+     - 12.24
+     - 10.32
+     - 1.92
+     - 0.685
+     - 0.581
+     - 0.827
+     - 0.361
+   * - ss
+     - 2
+     - 14.38
+     - 12.15
+     - 2.23
+     - 0.676
+     - 0.574
+     - 0.811
+     - 0.361
+
+The read energy at tt is 0.86 pJ a bit, inside the 1 pJ of the energy row, against 1.20 and 1.44 pJ on the previous layout. The pair's own part fell from 1.05 and 1.29 pJ to 0.72 pJ, of which the precharge half carries 0.45 pJ. The pair and macro benches have not yet been run on the compact core.
 
 Macro steps outside the windows
 -------------------------------

@@ -43,13 +43,13 @@ Every figure of `signoff/wavid.toml` comes from the schematic, and the real-numb
 | cell_sigma (stretch): RMS cell differential at sae | | 186.2, 213.9, 161.4 mV at tt, ss, ff | CI clone run, pair, 32 draws | printed |
 | offset_sigma (stretch): StrongARM offset sigma | | 4.15, 4.05, 3.96 mV at tt, ss, ff | CI clone run, offset, 32 draws | printed |
 | sense_ratio (goal): cell differential over offset | at least 3 | 40.7 (ff) | CI clone run | met |
-| core_cycle: one read cycle of the drawn core alone at ss, 1.62 V, 0 C | 200 ns | 53.9 ns, with sae set by the bench 30 ns after the word line (area 4291 um2) | CI clone run, core, extracted (capacitance) | met |
+| core_cycle: one read cycle of the drawn core alone at ss, 1.62 V, 0 C | 200 ns | 52.4 ns, with sae set by the bench 30 ns after the word line (area 1688 um2) | `signoff run signoff/core.toml`, core, extracted (capacitance) | met |
 | latch_hold (own): output bit lost between reads | 0 | 0 at tt, ss, ff | CI clone run, sense_hold | met |
 | read_current (own): read stack current at vrwl, nominal die | at least 200 nA | 1254, 858, 1766 nA at tt, ss, ff | CI clone run, stack | met |
 | read_spread (own): ln-sigma of one stack's read current | at most 0.6 | 0.45, 0.51, 0.38 at tt, ss, ff | CI clone run, stack, 32 draws | met |
 | sense_spread (own): sigma/mean of the sense delay | at most 0.15 | 0.116, 0.130, 0.102 at tt, ss, ff | CI clone run, pair, 32 draws | met |
 
-`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, the switch of the pair, read and macro benches to the extracted core, and the two planted faults that wait for the model and the logic. The header fault (the header gate driver on vvdd) is caught by the sleep row, and the layout fault (the via at the foot of the rbl_b riser left out) by LVS. Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`). `make crossings` runs every block bench once at seven crossings of process, supply, temperature and passives that the locked corners leave out (about 16 minutes on two cores), and no row was missed there.
+`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, the switch of the pair, read and macro benches to the extracted core (whose read energy is 0.86 pJ a bit at tt, `doc/runs.rst`), and the two planted faults that wait for the model and the logic. The header fault (the header gate driver on vvdd) is caught by the sleep row, and the layout fault (the via at the foot of the rbl_b riser left out) by LVS. Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`). `make crossings` runs every block bench once at seven crossings of process, supply, temperature and passives that the locked corners leave out (about 16 minutes on two cores), and no row was missed there.
 
 ## Ports
 
