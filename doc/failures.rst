@@ -127,4 +127,4 @@ Over the same 26 draws at this point the reads against the sign fell from 18 (up
 Read energy of the drawn core
 -----------------------------
 
-With the extracted core in the pair, read and macro decks (branch ``extracted``), the read bench gave 1.20 and 1.44 pJ a bit at tt on two draws, against 0.51 and 0.52 pJ on the schematic and the 1 pJ of the energy row. The pair's own charge is drawn at the two clock edges, and the extracted sae, pch_n, sense tail and latch nets carry 31 to 41 fF each, all swinging the full supply every cycle. The core is now drawn in three bands with back-to-back rows, 1688 um2 against 4291 um2, and those nets carry 6 to 16 fF each (106.6 fF in sum over sae, pch_n, the inner enable nodes and the sense tail, latch, win and drain nets, against 256.2 fF). The read bench on the compact core gives 0.86 pJ a bit at tt on the same two draws. The benches still hold the schematic core until the pair and macro benches have run on the extracted one.
+With the extracted core in the pair, read and macro decks, the read bench gave 1.20 and 1.44 pJ a bit at tt on two draws, against 0.51 and 0.52 pJ on the schematic and the 1 pJ of the energy row. The pair's own charge is drawn at the two clock edges, and the extracted sae, pch_n, sense tail and latch nets carry 31 to 41 fF each, all swinging the full supply every cycle. The core is now drawn in three bands with back-to-back rows, 1688 um2 against 4291 um2, and those nets carry 6 to 16 fF each (106.6 fF in sum over sae, pch_n, the inner enable nodes and the sense tail, latch, win and drain nets, against 256.2 fF). The read bench on the compact core gives 0.86 pJ a bit at tt on the same two draws.

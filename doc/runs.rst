@@ -928,10 +928,10 @@ ss_res_low
      - none
      - not judged
 
-Pair and read benches on the extracted core
--------------------------------------------
+Pair and read benches on the mirror-image core
+----------------------------------------------
 
-On the git branch ``extracted``, ``signoff/wavid.toml`` gives ``wavid_core`` its layout, so every deck that holds the core simulates the netlist that Magic extracts from ``build/gds/wavid_core.gds`` (capacitance only), and ``wavid_column_pair`` no longer adds 4 fF to each read bitline. The decks there name the core's inner nets as they are extracted (``xpair.xcore.xcell_a_q``), because signoff translates schematic names only where the core is instantiated at a deck's top level. The read bench there no longer raises the threshold of cell a's m8 by 0.5 mV, because the extracted devices are renumbered. The sample's mismatch unbalances the pair instead, and on the nominal die the drawn core's own asymmetry does. Its ``precharge_pj`` is the pair supply's charge over the low clock half (200 to 250 ns) times the supply, which adds the reset of the sense amplifier and the enable drivers to the current of the two precharge transistors. The main line keeps the schematic core until the read energy below is back under 1 pJ.
+``signoff/wavid.toml`` gives ``wavid_core`` its layout, so every deck that holds the core simulates the netlist that Magic extracts from ``build/gds/wavid_core.gds`` (capacitance only), and ``wavid_column_pair`` no longer adds 4 fF to each read bitline. The decks name the core's inner nets as they are extracted (``xpair.xcore.xcell_a_q``), because signoff translates schematic names only where the core is instantiated at a deck's top level. The read bench no longer raises the threshold of cell a's m8 by 0.5 mV, because the extracted devices are renumbered. The sample's mismatch unbalances the pair instead, and on the nominal die the drawn core's own asymmetry does. Its ``precharge_pj`` is the pair supply's charge over the low clock half (200 to 250 ns) times the supply, which adds the reset of the sense amplifier and the enable drivers to the current of the two precharge transistors. The figures of this section come from the mirror-image core, the layout before the compact one below.
 
 The pair bench was run with ``make layout`` and then ``signoff sim signoff/wavid.toml pair --corner C --samples 2 --at vdd=V --at temp=T`` at tt (1.8 V, 27 C), ss (1.62 V, 0 C) and ff (1.98 V, 85 C). No bit was left unresolved. A read counts against the sign when dout disagrees with the sign of rbl_a - rbl_b at sae in ``pair_rows.txt``, over both passes (32 reads a draw).
 
@@ -1142,7 +1142,7 @@ The core was redrawn in three bands, each an nmos and a pmos row facing one rout
      - 11.4, 11.5
      - 13.2, 13.3
 
-The bitlines gained about 2 fF each, mostly to vss and to each other. The read bench was run on the compact core as in the section above, with ``signoff sim signoff/wavid.toml read --corner C --samples 2`` on a copy of the branch ``extracted`` that holds the new ``layout/wavid_core.py``.
+The bitlines gained about 2 fF each, mostly to vss and to each other. The read bench was run on the compact core as in the section above, with ``signoff sim signoff/wavid.toml read --corner C --samples 2`` with the new ``layout/wavid_core.py``.
 
 .. list-table::
    :header-rows: 1
