@@ -1,4 +1,4 @@
-.include $ROOT/spice/wavid_core.spice
+* wavid_core and the leaf cells come from signoff, the extracted core where it has a layout
 .include $ROOT/spice/wavid_column_pair.spice
 
 * supply through the header, awake
