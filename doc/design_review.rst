@@ -110,7 +110,7 @@ The first cut worked on the nominal die and missed with mismatch. It was reviewe
    * - V5
      - CI took 71.5 of its 120 minutes while the extracted core, the model and the flow were still to come.
      - high
-     - Fine steps only from each clock rise to 21.6 ns after it, held by breakpoint sources, and 2 ns steps elsewhere. The pair bench's bits equal a 0.1 ns reference on every bit tried. .ci/run prints its wall time.
+     - Fine steps only from each clock rise past the latest sae, held by breakpoint sources, breakpoints 0.4 ns apart across the sae edge, and steps of up to 5 ns elsewhere. The pair bench's bits equal a 0.1 ns reference on every draw tried. Each pair pass is simulated once for the bench folder, so the enrolment pass of a draw serves all five points of its corner (480 passes in place of 928). The clean-clone CI run of 5431d98 took 72 minutes 11 seconds; .ci/run prints its wall time.
      - ``doc/runs.rst`` (step checks); .ci/run's printed time; README CPU table
    * - V6
      - At reltol=3e-3 the solver moved every latch of the array to its other state within one step, and reads stuck at one byte whatever the row, which the function row could not see.
@@ -146,7 +146,7 @@ The first cut worked on the nominal die and missed with mismatch. It was reviewe
 Budgets against the design
 --------------------------
 
-The numbers below come from schematic runs: the CI clone run (pair, stack and offset over 32 draws a point, macro over two draws a corner, read over four) and block-bench runs at the named corners. Budgets that the design misses are marked.
+The numbers below come from the clean-clone CI run of 5431d98 (pair, stack and offset over 32 draws a point, macro over two draws a corner, read over four), in which the pair, read, sleep and macro benches simulate the extracted core and the stack and offset benches schematics, and from block-bench runs on schematics at the named corners. Budgets that the design misses are marked.
 
 .. list-table::
    :header-rows: 1
@@ -160,19 +160,19 @@ The numbers below come from schematic runs: the CI clone run (pair, stack and of
      - 0.45, 0.51 and 0.38 at tt, ss and ff, with M8 at 0.42/0.3. ff is under the 0.4 aim, and its cell differential is still 40 offset sigmas.
    * - Cell differential over offset
      - at least 10
-     - 44.7, 52.8 and 40.6 at tt, ss and ff (185.5, 213.7 and 160.9 mV against 4.15, 4.05 and 3.96 mV).
+     - 28.6, 35.0 and 26.0 at tt, ss and ff (118.8, 141.9 and 103.1 mV against 4.15, 4.05 and 3.96 mV).
    * - Weakest on-cell at sae, 32 draws
      - at least 5 offset sigmas
-     - 15.8, 13.1 and 20.5 at tt, ss and ff (pattern case).
+     - 15.8, 13.1 and 20.5 at tt, ss and ff (pattern case, schematic core).
    * - Sense delay over mismatch
      - sigma/mean at most 0.15
-     - 0.097 to 0.128 over every corner and extreme, with the latest sae of any draw 15.5 ns after the clock rise (ss, 1.62 V, 0 C).
+     - 0.091 to 0.126 over every corner and extreme, with the latest sae of any draw 16.05 ns after the clock rise (ss, 1.62 V, 0 C).
    * - Mean drop at sae at ss, 1.62 V, 0 C
      - 0.2 to 0.35 V
-     - 0.263 V over 32 draws. The lowest pair common mode there is 0.896 V and the lowest single bitline 0.581 V; the StrongARM decides a 20 mV input down to 0.68 V of common mode.
+     - Missed at the low end: 0.165 V over 32 draws (0.263 V on the schematic core). The lowest pair common mode there is 1.088 V and the lowest single bitline 0.882 V; the StrongARM decides a 20 mV input (about 5 offset sigmas) down to 0.68 V of common mode (sense_range at ss_1v62_0c), the other test of headroom that the revised plan allows, and the error rate there is 0.20 %.
    * - Mean drop at sae elsewhere
      - 0.25 to 0.6 V
-     - Missed at the low end: 0.184 V (ff, 1.62 V, 85 C) to 0.331 V (ss, 1.98 V, 0 C), means over 32 draws. The inverter-threshold detector makes the drop grow about 1.3 to 1.4 times from 1.62 to 1.98 V, so no ramp scaling alone fits every point inside the window while ss, 1.62 V, 0 C stays under 0.35 V. The error rate stays at 0 to 1.95 % at every point.
+     - Missed at the low end: 0.098 V (ff, 1.62 V, 85 C) to 0.208 V (ss, 1.98 V, 0 C), means over 32 draws on the extracted core (0.184 to 0.331 V on the schematic core). The inverter-threshold detector makes the drop grow about 1.25 to 1.4 times from 1.62 to 1.98 V, so no ramp scaling alone fits every point inside the window while ss, 1.62 V, 0 C stays under 0.35 V. The error rate stays at 0 to 1.37 % at every point.
    * - Total bias current
      - about 6 uA
      - about 3 uA at tt, 2.1 to 4.0 uA over the corners and extremes on the nominal die (readpath bench).
@@ -181,16 +181,16 @@ The numbers below come from schematic runs: the CI clone run (pair, stack and of
      - 3 um2 each (6/0.5), for an offset sigma near 4 mV.
    * - vvdd droop at sae
      - 50 mV
-     - 4 mV at tt and ff and 3 mV at ss (macro bench, lowest vvdd at any sae).
+     - 4 mV at tt, 3 mV at ss and 6 mV at ff (macro bench, lowest vvdd at any sae).
    * - Read energy at tt
      - 0.3 pJ
-     - 0.49 to 0.52 pJ (limit 1 pJ).
+     - Missed: 0.859 to 0.866 pJ on the extracted core (limit 1 pJ; 0.49 to 0.52 pJ on the schematic core).
    * - Read cycle at ss, 1.62 V, 0 C
      - under 50 ns
-     - 11.2 to 13.3 ns.
+     - 12.2 to 14.9 ns.
    * - Header
      - 60 to 80 um
      - 120/0.18, because a minimum-length header leaks about 44 nA/um at ff, 85 C.
    * - CPU per run on an idle core
      - pair 25 s, macro 25 min
-     - Missed. A pair run took about 57 s on average and a macro run 36 to 45 minutes in the CI clone run, with eight runs on the machine, and the whole CI run 89.7 minutes against 75. The next clean-clone run, with steps of up to 5 ns outside the windows, took 84.1 minutes. On an idle core one pass of the pair takes 23.4 s, so a run of two passes takes about 47 s. A looser truncation-error tolerance changed decisions and wider breakpoint spacing let steps exceed 0.5 ns, so neither was kept (``doc/runs.rst``).
+     - Missed. In the clean-clone CI run of 5431d98, with eight runs on the machine, a simulated pair pass took about 38 s and a macro run 38.6 to 47.5 minutes, and the whole CI run 72.2 minutes, inside the 75 set for it. On an idle core of an earlier machine one pass of the pair took 23.4 s and a macro run 36.6 minutes with two runs on it. A looser truncation-error tolerance changed decisions and wider breakpoint spacing let steps exceed 0.5 ns, so neither was kept (``doc/runs.rst``).

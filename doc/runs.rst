@@ -1224,3 +1224,76 @@ The pair bench now places its fine window and a second set of breakpoints, 0.4 n
 Seed 16 was run by hand twice at once from the same deck, once with the new windows and once with the old 21.6 ns window alone. The new deck read rows 12 and 14 (65 and 11.5 mV at sae) with the sign, where the old one read them against it, and it took 85.8 s against 82.2 s of wall time. In seeds 16 and 26 every read follows the sign, as it did in their 0.1 ns references.
 
 The same deck was run at every pair point of ss, tt and ff with two draws (``signoff sim signoff/wavid.toml pair --corner ss,tt,ff --samples 2 -j 4``, in two calls). No read was against the sign, and every sae of the 60 passes fell inside both windows with at least 0.86 ns to spare. The latest sae of a pass came up to 12 % after its first read's at ss, 1.98 V, 0 C.
+
+Each pair pass run once
+-----------------------
+
+The pair bench is now ``benches/pair_run.py``, signoff's command for the pair bench. For each corner, point and draw it runs ``benches/pair.sp`` once at the point and once at the corner's enrolment (1.8 V, 27 C), each pass in its own ngspice run, and keeps each pass's rows in the bench folder under a hash of its models, seed, cells, deck and point. The five points of a corner then share one enrolment pass of each draw, and a corner's own point, which is also one of its four extremes at ss and ff, is simulated once: the locked rows need 480 passes where the deck that ran both passes itself simulated 928.
+
+The change was checked with ``signoff sim signoff/wavid.toml pair --corner ss --samples 2 --at vdd=1.62 --at temp=0 -j 2``, once with the previous deck (both passes in one ngspice run, the enrolment set by ``alterparam vdd`` and ``option temp``) and once with ``pair_run.py``. Every one of the 64 rows of ``pair_rows.txt`` (bit level, both bitlines and vvdd at sae, sense delay and windows) was equal to the printed digits, so the draw, the windows and the decisions do not depend on which run holds the pass. The two runs of the new bench took 71 s of wall time together, with two macro runs on the machine, 33 s a pass.
+
+Clean-clone CI run on the extracted core
+----------------------------------------
+
+``bash .ci/run`` in a fresh clone of commit 5431d98, with an empty HOME and CI=true, took 72 minutes 11 seconds on 8 cores (AMD EPYC). ``signoff run signoff/core.toml`` ended in SIGNOFF PASS and ``signoff run signoff/wavid.toml`` in SIGNOFF OPEN, with every failure on ``signoff/pending`` (the model, the agreement bench and the sequencer's checks and flow). The pair, read, sleep and macro benches simulated the core that Magic extracts from ``build/gds/wavid_core.gds`` (capacitance only) with the other blocks' schematics. The offset, stack and sense_hold benches hold the sense amplifier, the cell and the bias as schematics.
+
+Per point, over 32 draws. ber is against the corner's enrolment (1.8 V, 27 C); the drop is vvdd less the mean of the two bitlines at sae; a read is against the sign when dout disagrees with the sign of rbl_a - rbl_b at sae, over the pass at the point (512 reads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ber
+     - Mean drop at sae
+     - Mean sense delay
+     - Latest sae
+     - Lowest pair common mode
+     - Reads against the sign (largest differential)
+   * - tt, 1.8 V, 27 C
+     - 0
+     - 0.150 V
+     - 7.31 ns
+     - 9.05 ns
+     - 1.350 V
+     - 14 (12.5 mV)
+   * - tt extremes
+     - 0.39 to 0.78 %
+     - 0.114 to 0.184 V
+     - 6.64 to 8.81 ns
+     - 11.21 ns
+     - 1.153 V
+     - 10 to 18 (12.6 mV)
+   * - ss, 1.62 V, 0 C
+     - 0.20 %
+     - 0.165 V
+     - 12.40 ns
+     - 16.05 ns
+     - 1.088 V
+     - 11 (9.9 mV)
+   * - ss, other extremes
+     - 0.39 to 0.59 %
+     - 0.129 to 0.208 V
+     - 8.98 to 11.43 ns
+     - 13.91 ns
+     - 1.231 V
+     - 10 to 16 (13.8 mV)
+   * - ff, 1.98 V, 85 C
+     - 0
+     - 0.154 V
+     - 5.09 ns
+     - 6.04 ns
+     - 1.580 V
+     - 16 (12.6 mV)
+   * - ff, other extremes
+     - 0.39 to 1.37 %
+     - 0.098 to 0.163 V
+     - 4.80 to 6.13 ns
+     - 7.68 ns
+     - 1.220 V
+     - 13 to 23 (14.1 mV)
+
+The largest differential read against its sign, 14.1 mV, is 3.4 offset sigmas (4.15 mV at tt). The mean drop at ss, 1.62 V, 0 C is 0.165 V, under the plan's 0.2 to 0.35 V (0.263 V on the schematic core in the earlier clean-clone run). On the extracted core a bitline whose cell is off stands above vvdd at sae: in the pattern case at tt, 1.8 V, 27 C (``signoff sim signoff/wavid.toml pattern --corner tt``, nominal die) the off bitlines read 1.877 to 1.898 V against 1.795 V of vvdd, and the on bitlines 1.700 to 1.704 V, so the drop from vvdd understates the discharge by about 0.09 V. How much of the lower drop comes from the lift and how much from the drawn wiring (about 26 fF a bitline) is not yet shown. The lowest pair common mode there, 1.088 V, is 0.41 V above the 0.68 V down to which ``benches/blocks/sense_range.sp`` decided a 20 mV input (about 5 offset sigmas) at ss_1v62_0c.
+
+The six macro runs read 0 errors (no wrong pattern bit, unresolved key bit, word-line fault, sign error over 20 mV, coarse read or cell change). Seed 1 read a459c1c516c6d8cfa3d4165b7c3c91af at tt and ff and two bits otherwise at ss; seed 2 read 49538c61b583b0e0f997bd20003bb233 at tt and ss and one bit otherwise at ff. The lowest vvdd at any sae was 1.7962 V at tt, 1.6170 V at ss and 1.9738 V at ff, and the latest sae 8.45, 14.60 and 5.81 ns. The operating point of ff seed 1 converged only through ngspice's transient fallback after gmin and source stepping failed (ss seed 2 needed true gmin stepping); the sequencer wakes the macro and writes every cell before its first read, and that run read 0 errors.
+
+Run times, from the files of each run folder: a pair run 37.6 s on average (480 runs, 301 CPU minutes; 480 passes simulated and 448 read from the pass store), a macro run 38.6 to 47.5 minutes (ff fastest, ss slowest; 257 CPU minutes), offset 3.6 s (96 runs), read 23.8 s (8 runs), stack 0.7 s (99 runs), sleep 43 s and its planted-fault rerun 47 s.

@@ -26,30 +26,30 @@ The read word line does not rise to the supply. Its high level (vrwl) is the gat
 
 ## Results
 
-Every figure of `signoff/wavid.toml` comes from the schematic, and the real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`) and `signoff/core.toml` holds its extracted netlist to core_cycle, with DRC and LVS, but the pair, read and macro benches still simulate the core's schematic (see `signoff/pending`). "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, of commit 9dab15d, which took 84 minutes 4 seconds on 8 cores. "sim" is `signoff sim signoff/wavid.toml BENCH` with the samples given. Seeds are signoff's fixed sample numbers.
+The real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`), and every bench that holds the core (pair, read, sleep, macro) simulates the netlist that Magic extracts from it (capacitance only) with the schematics of the other blocks: the header, bias, timing, decoder, word-line and write drivers and the cells of rows 1 to 15. The offset, stack and sense_hold benches hold the sense amplifier, the cell and the bias as schematics. signoff labels every row of `signoff/wavid.toml` "on the schematic", because those blocks have no layout. "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, of commit 5431d98, which took 72 minutes 11 seconds on 8 cores (`doc/runs.rst`). Seeds are signoff's fixed sample numbers.
 
-| Row | Limit | Figure | Run | Status |
-| --- | --- | --- | --- | --- |
-| function_tt: wrong pattern bits, unresolved key bits, word-line faults, sign errors and cell changes at tt | 0 | 0 and 0 (seeds 1 and 2) | CI clone run, macro, tt, 2 samples | met |
-| function: the same at every corner | 0 | 0 in all six runs (tt, ss, ff, seeds 1 and 2), with each seed reading the same key at all three corners | CI clone run, macro | met |
-| ber: raw bit error rate against the corner's enrolment, every corner and extreme | 10 % | 0.19 to 2.73 % (worst ff, 1.98 V, 0 C) | CI clone run, pair, 32 draws a point | met |
-| ber_stretch | 6 % | as above | CI clone run | met (stretch) |
-| ones: fraction of ones at tt | 0.40 to 0.60 | 0.502 | CI clone run, pair, 32 draws | met |
-| energy: read energy per bit at tt | 1 pJ | 0.49 to 0.52 pJ | CI clone run, read, 4 samples | met on the schematic |
-| sleep: macro current with the header off, ff, 1.98 V, 85 C | 150 nA | 14.0 nA | CI clone run, sleep | met |
-| cycle: one read cycle at ss, 1.62 V, 0 C | 200 ns | 11.2 to 13.3 ns | CI clone run, read, 4 samples | met on the schematic |
-| hd, response, agree | | not built | | open |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | open |
-| cell_sigma (stretch): RMS cell differential at sae | | 186.2, 213.9, 161.4 mV at tt, ss, ff | CI clone run, pair, 32 draws | printed |
-| offset_sigma (stretch): StrongARM offset sigma | | 4.15, 4.05, 3.96 mV at tt, ss, ff | CI clone run, offset, 32 draws | printed |
-| sense_ratio (goal): cell differential over offset | at least 3 | 40.7 (ff) | CI clone run | met |
-| core_cycle: one read cycle of the drawn core alone at ss, 1.62 V, 0 C | 200 ns | 52.4 ns, with sae set by the bench 30 ns after the word line (area 1688 um2) | `signoff run signoff/core.toml`, core, extracted (capacitance) | met |
-| latch_hold (own): output bit lost between reads | 0 | 0 at tt, ss, ff | CI clone run, sense_hold | met |
-| read_current (own): read stack current at vrwl, nominal die | at least 200 nA | 1254, 858, 1766 nA at tt, ss, ff | CI clone run, stack | met |
-| read_spread (own): ln-sigma of one stack's read current | at most 0.6 | 0.45, 0.51, 0.38 at tt, ss, ff | CI clone run, stack, 32 draws | met |
-| sense_spread (own): sigma/mean of the sense delay | at most 0.15 | 0.116, 0.130, 0.102 at tt, ss, ff | CI clone run, pair, 32 draws | met |
+| Row | Limit | Figure | Run | Netlist | Status |
+| --- | --- | --- | --- | --- | --- |
+| function_tt: wrong pattern bits, unresolved key bits, word-line faults, sign errors and cell changes at tt | 0 | 0 and 0 (seeds 1 and 2) | CI clone run, macro, tt, 2 samples | extracted core | met |
+| function: the same at every corner | 0 | 0 in all six runs (tt, ss, ff, seeds 1 and 2); a seed's keys differ by at most 2 of 128 bits between corners | CI clone run, macro | extracted core | met |
+| ber: raw bit error rate against the corner's enrolment, every corner and extreme | 10 % | 0 to 1.37 % (worst ff, 1.62 V, 85 C) | CI clone run, pair, 32 draws a point | extracted core | met |
+| ber_stretch | 6 % | as above | CI clone run | extracted core | met (stretch) |
+| ones: fraction of ones at tt | 0.40 to 0.60 | 0.523 | CI clone run, pair, 32 draws | extracted core | met |
+| energy: read energy per bit at tt | 1 pJ | 0.859 to 0.866 pJ | CI clone run, read, 4 samples | extracted core | met |
+| sleep: macro current with the header off, ff, 1.98 V, 85 C | 150 nA | 14.0 nA | CI clone run, sleep | extracted core | met |
+| cycle: one read cycle at ss, 1.62 V, 0 C | 200 ns | 12.2 to 14.9 ns | CI clone run, read, 4 samples | extracted core | met |
+| hd, response, agree | | not built | | | open |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | | open |
+| cell_sigma (stretch): RMS cell differential at sae | | 118.8, 141.9, 103.1 mV at tt, ss, ff | CI clone run, pair, 32 draws | extracted core | printed |
+| offset_sigma (stretch): StrongARM offset sigma | | 4.15, 4.05, 3.96 mV at tt, ss, ff | CI clone run, offset, 32 draws | schematic | printed |
+| sense_ratio (goal): cell differential over offset | at least 3 | 26.0 (ff) | CI clone run | as above | met |
+| core_cycle: one read cycle of the drawn core alone at ss, 1.62 V, 0 C | 200 ns | 52.4 ns, with sae set by the bench 30 ns after the word line (area 1688 um2) | CI clone run, `signoff/core.toml`, core | extracted core | met |
+| latch_hold (own): output bit lost between reads | 0 | 0 at tt, ss, ff | CI clone run, sense_hold | schematic | met |
+| read_current (own): read stack current at vrwl, nominal die | at least 200 nA | 1254, 858, 1766 nA at tt, ss, ff | CI clone run, stack | schematic | met |
+| read_spread (own): ln-sigma of one stack's read current | at most 0.6 | 0.45, 0.51, 0.38 at tt, ss, ff | CI clone run, stack, 32 draws | schematic | met |
+| sense_spread (own): sigma/mean of the sense delay | at most 0.15 | 0.113, 0.128, 0.094 at tt, ss, ff | CI clone run, pair, 32 draws | extracted core | met |
 
-`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, the switch of the pair, read and macro benches to the extracted core (whose read energy is 0.86 pJ a bit at tt, `doc/runs.rst`), and the two planted faults that wait for the model and the logic. The header fault (the header gate driver on vvdd) is caught by the sleep row, and the layout fault (the via at the foot of the rbl_b riser left out) by LVS. Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`). `make crossings` runs every block bench once at seven crossings of process, supply, temperature and passives that the locked corners leave out (about 16 minutes on two cores), and no row was missed there.
+`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, and the two planted faults that wait for the model and the logic. The header fault (the header gate driver on vvdd) is caught by the sleep row, and the layout fault in `signoff/core.toml` (the via at the foot of the rbl_b riser left out) by LVS. On the extracted core the mean bitline drop at sae is 0.165 V at ss, 1.62 V, 0 C and 0.098 to 0.208 V over every point, against 0.263 V at ss on the schematic core, and at most 23 of a point's 512 reads went against the sign of the bitline differential at sae, none with more than 14.1 mV (3.4 offset sigmas) between the bitlines (`doc/runs.rst`). Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff on the schematic core, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`). `make crossings` runs every block bench once at seven crossings of process, supply, temperature and passives that the locked corners leave out (about 16 minutes on two cores), and no row was missed there.
 
 ## Ports
 
@@ -95,7 +95,19 @@ The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 w
 
 ## CPU time
 
-The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. In the CI clone run the six macro runs started together and took 31 to 41 minutes each (ff fastest, ss slowest), and a pair run took about 57 s with the machine loaded (two passes, one at the point and one at the enrolment), 23.4 s a pass on an idle core. The pair runs are about 60 % of the CPU time. The whole run, with the drawn core's configuration, took 84 minutes 4 seconds, inside CI's 120 and above the 75 set for this stage and the 30 aimed at. In one pass of the pair bench (tt, seed 1) 62 % of the 4,374 time points fall in the 21.6 ns fine-step window after each clock rise, where the breakpoints alone force about 100 of the 150 points a read, and 20 % fall within 5 ns of the clock fall, where the precharge edge holds the truncation-error control to short steps. Steps of up to 5 ns outside the windows now save 7 % of the pair's time points with every bit of four reference draws at ss and ff, 85 C unchanged. At ff, 1.98 V, 0 C a 0.1 ns reference of two draws showed 6 of 32 reads decided against the bitlines by the bench's window steps, which `signoff/pending` lists. A looser tolerance, wider breakpoint spacing and sine sources were tried and dropped (`doc/runs.rst`).
+The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. A pair run needs two passes of 16 reads over its draw, one at the point and one at the corner's enrolment (1.8 V, 27 C). `benches/pair_run.py` simulates each pass once for the bench folder and reads it from there for the other points, so the 480 pair runs simulate 480 passes, not 928. Measured in the CI clone run (commit 5431d98, 8 cores, AMD EPYC, times from each run folder's files, with the machine loaded):
+
+| Bench | Runs | Time a run | CPU minutes |
+| --- | --- | --- | --- |
+| macro | 6 | 38.6 to 47.5 min (ff fastest, ss slowest) | 257 |
+| pair | 480 | 37.6 s on average: about 38 s a simulated pass, 0.1 s for a run whose passes are stored | 301 |
+| read | 8 | 23.8 s | 3.2 |
+| offset | 96 | 3.6 s | 5.8 |
+| stack | 99 | 0.7 s | 1.2 |
+| sleep and its fault rerun | 2 | 43 and 47 s | 1.5 |
+| whole `bash .ci/run` | | 72 min 11 s of wall time | |
+
+The whole run ends inside the 75 minutes set for this stage and CI's 120, and above the 30 aimed at. On an idle core one pass of the pair bench took 23.4 s on an earlier machine (tt, seed 1, 4,374 time points, 62 % of them in the fine-step window after each clock rise). The pair takes fine steps only from each clock rise past its latest sae, with breakpoints 0.4 ns apart across the sae edge, and steps of up to 5 ns elsewhere; its bits equal 0.1 ns references on the draws tried (`doc/runs.rst`). A looser tolerance, wider breakpoint spacing and sine sources were tried and dropped, and the macro's budget of 25 minutes on an idle core is missed (36.6 minutes for tt seed 1 on the earlier machine, with two runs on it).
 
 ## Files
 
@@ -103,9 +115,9 @@ The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for 
 | --- | --- |
 | `spice/` | one block a file, hand-written on nfet_01v8 and pfet_01v8 |
 | `rtl/wavid_seq.sv` | sequencer |
-| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, `pair_fixture.inc`, the column pair and shared blocks that the pair and pattern benches read, and `crossings.toml`, the corners of `make crossings` |
+| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, `pair_run.py` (the pair bench's command), `pair_fixture.inc`, the column pair and shared blocks that the pair and pattern benches read, and `crossings.toml`, the corners of `make crossings` |
 | `benches/blocks/` | block design benches, run by make and held to no row |
 | `layout/` | `wavid_core.py`, which draws the column-pair core (`make layout` writes `build/gds/wavid_core.gds`), and `plot_core.py`, which made `doc/wavid_core_layout.png` |
 | `signoff/` | `wavid.limits.toml` and `core.limits.toml` (locked), `wavid.toml` (cells, benches, faults), `core.toml` (the drawn core) and `pending` |
-| `tests/` | tests of the post scripts; `tests/faults/` holds the planted faults |
+| `tests/` | tests of the post scripts and of `benches/pair_run.py`; `tests/faults/` holds the planted faults |
 | `doc/` | design review, design failures and recorded runs |
