@@ -6,9 +6,11 @@ SIGNOFF_NETLIST. A run needs two passes of benches/pair.sp over its draw, 16 rea
 the point and one at the corner's enrolment, 1.8 V and 27 C. At 1.8 V and 27 C one pass serves as
 both. The five points of a corner need the same enrolment pass of each sample, and a corner's own
 point also stands among its four extremes (ss is 1.62 V, 0 C), so each pass is simulated once for
-the bench folder: its rows are kept in ../pass_store (beside the run folders, and emptied with
-them), under a hash of the header without its supply and temperature, the cells, the deck and the
-pass's supply and temperature, and a later run that needs the same pass reads them from there.
+the bench folder: its rows and its ngspice log are kept in ../pass_store (beside the run folders,
+and emptied with them), under a hash of the header without its supply and temperature, the cells,
+the deck and the pass's supply and temperature, and a later run that needs the same pass reads them
+from there. Such a run prints the stored log too, so that each run's output holds the log of every
+pass it uses.
 
 Each simulated pass runs in its own folder (pass0, pass1) with its own run.log, which is also
 printed, so that signoff reads ngspice's errors there. pair_rows.txt then holds both passes, and
@@ -93,11 +95,13 @@ def simulate(folder, text):
     return read_pass(folder / "pair_rows.txt")
 
 
-def write_store(store, key, source):
+def write_store(store, key, folder):
+    """Keeps a simulated pass's log and rows; the rows go last, as they mark the entry complete."""
     store.mkdir(exist_ok=True)
-    temporary = store / f".{key}.{os.getpid()}"
-    temporary.write_bytes(source.read_bytes())
-    os.replace(temporary, store / key)
+    for source, name in ((folder / "run.log", f"{key}.log"), (folder / "pair_rows.txt", key)):
+        temporary = store / f".{name}.{os.getpid()}"
+        temporary.write_bytes(source.read_bytes())
+        os.replace(temporary, store / name)
 
 
 def run():
@@ -112,11 +116,12 @@ def run():
     for index, point in enumerate(points(vdd, temp)):
         key = pass_key(header, cells, deck, point)
         if (store / key).exists():
+            sys.stdout.write((store / f"{key}.log").read_text(errors="replace"))
             rows = read_pass(store / key)
             print(f"pass {index} at {point[0]:g} V, {point[1]:g} C: read from the pass store ({key})")
         else:
             rows = simulate(folder / f"pass{index}", pass_deck(header, netlist, deck, point))
-            write_store(store, key, folder / f"pass{index}" / "pair_rows.txt")
+            write_store(store, key, folder / f"pass{index}")
         passes.append(rows)
     if len(passes) == 1:
         passes.append(passes[0])

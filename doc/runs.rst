@@ -1228,7 +1228,7 @@ The same deck was run at every pair point of ss, tt and ff with two draws (``sig
 Each pair pass run once
 -----------------------
 
-The pair bench is now ``benches/pair_run.py``, signoff's command for the pair bench. For each corner, point and draw it runs ``benches/pair.sp`` once at the point and once at the corner's enrolment (1.8 V, 27 C), each pass in its own ngspice run, and keeps each pass's rows in the bench folder under a hash of its models, seed, cells, deck and point. The five points of a corner then share one enrolment pass of each draw, and a corner's own point, which is also one of its four extremes at ss and ff, is simulated once: the locked rows need 480 passes where the deck that ran both passes itself simulated 928.
+The pair bench is now ``benches/pair_run.py``, signoff's command for the pair bench. For each corner, point and draw it runs ``benches/pair.sp`` once at the point and once at the corner's enrolment (1.8 V, 27 C), each pass in its own ngspice run, and keeps each pass's rows in the bench folder under a hash of its models, seed, cells, deck and point. The five points of a corner then share one enrolment pass of each draw, and a corner's own point, which is also one of its four extremes at ss and ff, is simulated once: the locked rows need 480 passes where the deck that ran both passes itself simulated 928. A run that reads a stored pass also prints that pass's ngspice log, so that every run's output holds the logs of both its passes.
 
 The change was checked with ``signoff sim signoff/wavid.toml pair --corner ss --samples 2 --at vdd=1.62 --at temp=0 -j 2``, once with the previous deck (both passes in one ngspice run, the enrolment set by ``alterparam vdd`` and ``option temp``) and once with ``pair_run.py``. Every one of the 64 rows of ``pair_rows.txt`` (bit level, both bitlines and vvdd at sae, sense delay and windows) was equal to the printed digits, so the draw, the windows and the decisions do not depend on which run holds the pass. The two runs of the new bench took 71 s of wall time together, with two macro runs on the machine, 33 s a pass.
 

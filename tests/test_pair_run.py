@@ -72,7 +72,7 @@ def test_pass_deck_sets_its_own_point():
     assert lines[-2:] == [".param vdd=1.8", ".end"]
 
 
-def run_with_store(tmp_path, point, stored):
+def run_with_store(tmp_path, point, stored, log=True):
     """Runs the script at a point with every pass it needs already stored; ngspice is kept off its path."""
     folder = tmp_path / "ss_sample_3"
     folder.mkdir()
@@ -82,7 +82,10 @@ def run_with_store(tmp_path, point, stored):
     store.mkdir()
     deck = pair_run.DECK.read_text()
     for pass_point, text in stored.items():
-        (store / pair_run.pass_key(HEADER, CELLS, deck, pass_point)).write_text(text)
+        key = pair_run.pass_key(HEADER, CELLS, deck, pass_point)
+        (store / key).write_text(text)
+        if log:
+            (store / f"{key}.log").write_text(f"ngspice log of the pass at {pass_point[0]} V\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD=str(point[0]),
                        SIGNOFF_TEMP=str(point[1]), PATH=str(tmp_path / "no_tools"))
@@ -162,3 +165,18 @@ def test_read_pass_wants_every_row(tmp_path):
     table.write_text("\n".join(lines[:5] + [lines[5].replace("4 ", "3 ", 1)] + lines[6:]) + "\n")
     with pytest.raises(BenchDataError):
         pair_run.read_pass(table)
+
+
+def test_stored_log_is_printed(tmp_path):
+    result, _ = run_with_store(tmp_path, (1.62, 0.0), {(1.62, 0.0): pass_text(ENROLMENT),
+                                                       (1.8, 27.0): pass_text(ENROLMENT)})
+    assert result.returncode == 0, result.stdout
+    assert "ngspice log of the pass at 1.62 V" in result.stdout
+    assert "ngspice log of the pass at 1.8 V" in result.stdout
+
+
+def test_stored_rows_without_their_log_fail(tmp_path):
+    result, _ = run_with_store(tmp_path, (1.62, 0.0), {(1.62, 0.0): pass_text(ENROLMENT),
+                                                       (1.8, 27.0): pass_text(ENROLMENT)}, log=False)
+    assert result.returncode != 0
+    assert "Error: pair bench" in result.stdout
