@@ -1297,3 +1297,5 @@ The largest differential read against its sign, 14.1 mV, is 3.4 offset sigmas (4
 The six macro runs read 0 errors (no wrong pattern bit, unresolved key bit, word-line fault, sign error over 20 mV, coarse read or cell change). Seed 1 read a459c1c516c6d8cfa3d4165b7c3c91af at tt and ff and two bits otherwise at ss; seed 2 read 49538c61b583b0e0f997bd20003bb233 at tt and ss and one bit otherwise at ff. The lowest vvdd at any sae was 1.7962 V at tt, 1.6170 V at ss and 1.9738 V at ff, and the latest sae 8.45, 14.60 and 5.81 ns. The operating point of ff seed 1 converged only through ngspice's transient fallback after gmin and source stepping failed (ss seed 2 needed true gmin stepping); the sequencer wakes the macro and writes every cell before its first read, and that run read 0 errors.
 
 Run times, from the files of each run folder: a pair run 37.6 s on average (480 runs, 301 CPU minutes; 480 passes simulated and 448 read from the pass store), a macro run 38.6 to 47.5 minutes (ff fastest, ss slowest; 257 CPU minutes), offset 3.6 s (96 runs), read 23.8 s (8 runs), stack 0.7 s (99 runs), sleep 43 s and its planted-fault rerun 47 s.
+
+The same command on a fresh clone of edd0d8b, which adds only the printing of stored pass logs and these notes, took 64 minutes 11 seconds, and printed the same figures and keys as above. Its run times: a pair run 32.9 s on average (a simulated pass 32.7 s; 263 CPU minutes), a macro run 35.4 to 42.7 minutes (233 CPU minutes), offset 3.4 s, read 20.2 s, stack 0.6 s, sleep 40 s and its fault rerun 41 s. No other simulation ran on the machine during either run, and what made the first one 8 minutes longer is not yet shown.
