@@ -62,10 +62,6 @@ rraddr1 raddr1_source raddr1 1k
 rraddr2 raddr2_source raddr2 1k
 rraddr3 raddr3_source raddr3 1k
 
-* thermometer: 1 V at 27 C, 1 mV/K, so that the deck can tell when the point is the enrolment
-ithermometer 0 thermometer 1m
-rthermometer thermometer 0 1k tc1=1m
-
 * logic sampling dout
 xsample dout sampled vdd 0 wavid_bench_flop_load
 

@@ -1,4 +1,7 @@
-"""Bit error rate, ones and cell differential of one column pair from benches/pair.sp."""
+"""Bit error rate, ones and cell differential of one column pair, from the two passes in pair_rows.txt.
+
+benches/pair_run.py writes the table and prints these figures; run as a script in a finished run's
+folder (SIGNOFF_DIR), this reads the table again."""
 
 import math
 import sys
