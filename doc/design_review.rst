@@ -110,7 +110,7 @@ The first cut worked on the nominal die and missed with mismatch. It was reviewe
    * - V5
      - CI took 71.5 of its 120 minutes while the extracted core, the model and the flow were still to come.
      - high
-     - Fine steps only from each clock rise past the latest sae, held by breakpoint sources, breakpoints 0.4 ns apart across the sae edge, and steps of up to 5 ns elsewhere. The pair bench's bits equal a 0.1 ns reference on every draw tried. Each pair pass is simulated once for the bench folder, so the enrolment pass of a draw serves all five points of its corner (480 passes in place of 928). The clean-clone CI runs of 5431d98 and edd0d8b took 72 minutes 11 seconds and 64 minutes 11 seconds; .ci/run prints its wall time.
+     - Fine steps only from each clock rise past the latest sae, held by breakpoint sources, breakpoints 0.4 ns apart across the sae edge, and steps of up to 5 ns elsewhere. The pair bench's bits equal a 0.1 ns reference on every draw tried. Each pair pass is simulated once for the bench folder, so the enrolment pass of a draw serves all five points of its corner (480 passes in place of 928). The clean-clone CI runs of 5431d98, edd0d8b and e0a29b1 took 72 minutes 11 seconds, 64 minutes 11 seconds and 60 minutes 38 seconds; .ci/run prints its wall time.
      - ``doc/runs.rst`` (step checks); .ci/run's printed time; README CPU table
    * - V6
      - At reltol=3e-3 the solver moved every latch of the array to its other state within one step, and reads stuck at one byte whatever the row, which the function row could not see.
@@ -146,7 +146,7 @@ The first cut worked on the nominal die and missed with mismatch. It was reviewe
 Budgets against the design
 --------------------------
 
-The numbers below come from the clean-clone CI runs of 5431d98 and edd0d8b, which printed the same figures (pair, stack and offset over 32 draws a point, macro over two draws a corner, read over four), in which the pair, read, sleep and macro benches simulate the extracted core and the stack and offset benches schematics, and from block-bench runs on schematics at the named corners. Budgets that the design misses are marked.
+The numbers below come from the clean-clone CI runs of 5431d98, edd0d8b and e0a29b1, which printed the same figures (pair, stack and offset over 32 draws a point, macro over two draws a corner, read over four), in which the pair, read, sleep and macro benches simulate the extracted core and the stack and offset benches schematics, and from block-bench runs on schematics at the named corners. Budgets that the design misses are marked.
 
 .. list-table::
    :header-rows: 1
@@ -193,4 +193,4 @@ The numbers below come from the clean-clone CI runs of 5431d98 and edd0d8b, whic
      - 120/0.18, because a minimum-length header leaks about 44 nA/um at ff, 85 C.
    * - CPU per run on an idle core
      - pair 25 s, macro 25 min
-     - Missed. In the clean-clone CI run of edd0d8b, with eight runs on the machine, a simulated pair pass took 32.7 s and a macro run 35.4 to 42.7 minutes, and the whole CI run 64.2 minutes, inside the 75 set for it. On an idle core of an earlier machine one pass of the pair took 23.4 s and a macro run 36.6 minutes with two runs on it. A looser truncation-error tolerance changed decisions and wider breakpoint spacing let steps exceed 0.5 ns, so neither was kept (``doc/runs.rst``).
+     - Missed. In the clean-clone CI run of e0a29b1, with eight runs on the machine, a simulated pair pass took 30.2 s and a macro run 34.5 to 41.7 minutes, and the whole CI run 60.6 minutes, inside the 75 set for it. On an idle core of an earlier machine one pass of the pair took 23.4 s and a macro run 36.6 minutes with two runs on it. A looser truncation-error tolerance changed decisions and wider breakpoint spacing let steps exceed 0.5 ns, so neither was kept (``doc/runs.rst``).

@@ -1298,4 +1298,4 @@ The six macro runs read 0 errors (no wrong pattern bit, unresolved key bit, word
 
 Run times, from the files of each run folder: a pair run 37.6 s on average (480 runs, 301 CPU minutes; 480 passes simulated and 448 read from the pass store), a macro run 38.6 to 47.5 minutes (ff fastest, ss slowest; 257 CPU minutes), offset 3.6 s (96 runs), read 23.8 s (8 runs), stack 0.7 s (99 runs), sleep 43 s and its planted-fault rerun 47 s.
 
-The same command on a fresh clone of edd0d8b, which adds only the printing of stored pass logs and these notes, took 64 minutes 11 seconds, and printed the same figures and keys as above. Its run times: a pair run 32.9 s on average (a simulated pass 32.7 s; 263 CPU minutes), a macro run 35.4 to 42.7 minutes (233 CPU minutes), offset 3.4 s, read 20.2 s, stack 0.6 s, sleep 40 s and its fault rerun 41 s. No other simulation ran on the machine during either run, and what made the first one 8 minutes longer is not yet shown.
+The same command on a fresh clone of edd0d8b, which adds only the printing of stored pass logs and these notes, took 64 minutes 11 seconds, and printed the same figures and keys as above. Its run times: a pair run 32.9 s on average (a simulated pass 32.7 s; 263 CPU minutes), a macro run 35.4 to 42.7 minutes (233 CPU minutes), offset 3.4 s, read 20.2 s, stack 0.6 s, sleep 40 s and its fault rerun 41 s. A third run, of e0a29b1, which drops the pair fixture's unused thermometer source, took 60 minutes 38 seconds and printed the same figures and keys again (a simulated pair pass 30.2 s, a macro run 34.5 to 41.7 minutes). No other simulation ran on the machine during any of the three runs, and what made the first one longer is not yet shown.

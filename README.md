@@ -26,7 +26,7 @@ The read word line does not rise to the supply. Its high level (vrwl) is the gat
 
 ## Results
 
-The real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`), and every bench that holds the core (pair, read, sleep, macro) simulates the netlist that Magic extracts from it (capacitance only) with the schematics of the other blocks: the header, bias, timing, decoder, word-line and write drivers and the cells of rows 1 to 15. The offset, stack and sense_hold benches hold the sense amplifier, the cell and the bias as schematics. signoff labels every row of `signoff/wavid.toml` "on the schematic", because those blocks have no layout. "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, of commit edd0d8b, which took 64 minutes 11 seconds on 8 cores; the run of 5431d98 before it (72 minutes 11 seconds) printed the same figures (`doc/runs.rst`). Seeds are signoff's fixed sample numbers.
+The real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`), and every bench that holds the core (pair, read, sleep, macro) simulates the netlist that Magic extracts from it (capacitance only) with the schematics of the other blocks: the header, bias, timing, decoder, word-line and write drivers and the cells of rows 1 to 15. The offset, stack and sense_hold benches hold the sense amplifier, the cell and the bias as schematics. signoff labels every row of `signoff/wavid.toml` "on the schematic", because those blocks have no layout. "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, of commit e0a29b1, which took 60 minutes 38 seconds on 8 cores; the runs of 5431d98 and edd0d8b before it (72 minutes 11 seconds and 64 minutes 11 seconds) printed the same figures (`doc/runs.rst`). Seeds are signoff's fixed sample numbers.
 
 | Row | Limit | Figure | Run | Netlist | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -42,7 +42,7 @@ The real-number model is not built. The column-pair core is drawn (`layout/wavid
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | | open |
 | cell_sigma (stretch): RMS cell differential at sae | | 118.8, 141.9, 103.1 mV at tt, ss, ff | CI clone run, pair, 32 draws | extracted core | printed |
 | offset_sigma (stretch): StrongARM offset sigma | | 4.15, 4.05, 3.96 mV at tt, ss, ff | CI clone run, offset, 32 draws | schematic | printed |
-| sense_ratio (goal): cell differential over offset | at least 3 | 26.0 (ff) | CI clone run | as above | met |
+| sense_ratio (goal): cell differential over offset | at least 3 | 26.0 (ff) | CI clone run | extracted core over schematic sense amplifier | met |
 | core_cycle: one read cycle of the drawn core alone at ss, 1.62 V, 0 C | 200 ns | 52.4 ns, with sae set by the bench 30 ns after the word line (area 1688 um2) | CI clone run, `signoff/core.toml`, core | extracted core | met |
 | latch_hold (own): output bit lost between reads | 0 | 0 at tt, ss, ff | CI clone run, sense_hold | schematic | met |
 | read_current (own): read stack current at vrwl, nominal die | at least 200 nA | 1254, 858, 1766 nA at tt, ss, ff | CI clone run, stack | schematic | met |
@@ -95,17 +95,17 @@ The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 w
 
 ## CPU time
 
-The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. A pair run needs two passes of 16 reads over its draw, one at the point and one at the corner's enrolment (1.8 V, 27 C). `benches/pair_run.py` simulates each pass once for the bench folder and reads it from there for the other points, so the 480 pair runs simulate 480 passes, not 928. Measured in the CI clone run (commit edd0d8b, 8 cores, AMD EPYC, times from each run folder's files, with the machine loaded):
+The CI run makes 693 runs: 480 pair, 96 offset, 8 read, 6 macro and 1 sleep for the locked rows (the 35 agree and model runs wait for the model), 99 stack and 3 sense_hold for the project's own rows, and one rerun of sleep for the planted fault. A pair run needs two passes of 16 reads over its draw, one at the point and one at the corner's enrolment (1.8 V, 27 C). `benches/pair_run.py` simulates each pass once for the bench folder and reads it from there for the other points, so the 480 pair runs simulate 480 passes, not 928. Measured in the CI clone run (commit e0a29b1, 8 cores, AMD EPYC, times from each run folder's files, with the machine loaded):
 
 | Bench | Runs | Time a run | CPU minutes |
 | --- | --- | --- | --- |
-| macro | 6 | 35.4 to 42.7 min (ff fastest, ss slowest) | 233 |
-| pair | 480 | 32.9 s on average: 32.7 s a simulated pass, 0.1 s for a run whose passes are stored | 263 |
-| read | 8 | 20.2 s | 2.7 |
-| offset | 96 | 3.4 s | 5.4 |
+| macro | 6 | 34.5 to 41.7 min (ff fastest, ss slowest) | 225 |
+| pair | 480 | 30.4 s on average: 30.2 s a simulated pass, 0.1 s for a run whose passes are stored | 243 |
+| read | 8 | 21.8 s | 2.9 |
+| offset | 96 | 3.3 s | 5.3 |
 | stack | 99 | 0.6 s | 1.0 |
-| sleep and its fault rerun | 2 | 40 and 41 s | 1.4 |
-| whole `bash .ci/run` | | 64 min 11 s of wall time (72 min 11 s for 5431d98) | |
+| sleep and its fault rerun | 2 | 40 and 40 s | 1.3 |
+| whole `bash .ci/run` | | 60 min 38 s of wall time (72 min 11 s for 5431d98, 64 min 11 s for edd0d8b) | |
 
 The whole run ends inside the 75 minutes set for this stage and CI's 120, and above the 30 aimed at. On an idle core one pass of the pair bench took 23.4 s on an earlier machine (tt, seed 1, 4,374 time points, 62 % of them in the fine-step window after each clock rise). The pair takes fine steps only from each clock rise past its latest sae, with breakpoints 0.4 ns apart across the sae edge, and steps of up to 5 ns elsewhere; its bits equal 0.1 ns references on the draws tried (`doc/runs.rst`). A looser tolerance, wider breakpoint spacing and sine sources were tried and dropped, and the macro's budget of 25 minutes on an idle core is missed (36.6 minutes for tt seed 1 on the earlier machine, with two runs on it).
 
