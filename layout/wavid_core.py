@@ -66,6 +66,7 @@ HALF = {
            None],
     "ps": [(1.0, [0.3, 0.5], ["vvdd", "latch_b", "latch_a", "sae", "vvdd"]),
            (0.84, 0.15, ["vvdd", "latch_a", "win_a"]),
+           (0.42, 0.15, ["drain_a", "sae", "drain_b"]),
            None],
     "ns": [(2.0, 0.15, ["tail", "sae", "vss"]),
            (0.42, 0.5, ["tail", "win_a", "drain_a"]),

@@ -18,9 +18,16 @@ xlatch_pb latch_b latch_a vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as
 
 * reset
 * long, because they still conduct while sae rises and their mismatch then acts as offset
-* drain_a and drain_b have no reset of their own and settle a threshold below vvdd, which lets the pair decide sooner at low common mode
+* drain_a and drain_b are not reset to vvdd: they settle a threshold below it, which lets the pair decide sooner at low common mode
 xreset_a latch_a sae vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_b latch_b sae vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input drain equaliser
+* after a decision one drain sits near vss and the other near vvdd less a threshold, and through the
+* latch devices alone they do not meet again within the precharge half, so the next decision leans on
+* the last one. one device each side, as drawn, joins them while sae is low
+xequalise_a drain_a sae drain_b vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xequalise_b drain_b sae drain_a vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverters
 xinvert_na win_a latch_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
