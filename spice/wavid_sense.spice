@@ -22,13 +22,6 @@ xlatch_pb latch_b latch_a vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as
 xreset_a latch_a sae vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_b latch_b sae vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input drain equaliser
-* after a decision one drain sits near vss and the other near vvdd less a threshold, and through the
-* latch devices alone they do not meet again within the precharge half, so the next decision leans on
-* the last one. one device each side, as drawn, joins them while sae is low
-xequalise_a drain_a sae drain_b vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xequalise_b drain_b sae drain_a vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * output inverters
 xinvert_na win_a latch_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvert_pa win_a latch_a vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -63,4 +56,10 @@ xlift_b inn sae sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * once an inverter output rises, its input device is bypassed, because a bitline that falls below threshold after sae turns the input off and stalls the latch halfway
 xfinish_a drain_a win_a tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfinish_b drain_b win_b tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input drain equaliser
+* after a decision one drain sits near vss and the other near vvdd less a threshold, and through the
+* latch devices alone they do not meet again within the precharge half, so the next decision leans on
+* the last one. one device each side, as drawn, joins them while sae is low
+xequalise_a drain_a sae drain_b vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xequalise_b drain_b sae drain_a vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends wavid_sense
