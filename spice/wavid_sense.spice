@@ -56,6 +56,7 @@ xlift_b inn sae sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * once an inverter output rises, its input device is bypassed, because a bitline that falls below threshold after sae turns the input off and stalls the latch halfway
 xfinish_a drain_a win_a tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfinish_b drain_b win_b tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * input drain equaliser
 * after a decision one drain sits near vss and the other near vvdd less a threshold, and through the
 * latch devices alone they do not meet again within the precharge half, so the next decision leans on
