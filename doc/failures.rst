@@ -106,7 +106,7 @@ ngspice takes a dot as part of a variable's name, so ``v(xmacro.xpair$&pair.rbl_
 Drawn core read too early
 -------------------------
 
-The core bench first fired sae 15 ns after the read word line, as the timing block does. On the extracted core the bitlines were then 71 mV apart near 1.67 V and the latch took the wrong value, while the schematic with the same timing had 196 mV and read correctly. The extracted bitlines carry about 26 fF of wiring each against the 4 fF estimate, and the pch_n edge couples both about 50 mV above vdd. Why 71 mV was decided the wrong way is not yet shown. The core bench now fires sae 30 ns after the word line (151 mV, read correctly), and the bitlines were later redrawn to about 11 fF each.
+The core bench first fired sae 15 ns after the read word line, as the timing block does. On the extracted core the bitlines were then 71 mV apart near 1.67 V and the latch took the wrong value, while the schematic with the same timing had 196 mV and read correctly. The extracted bitlines carry about 26 fF of wiring each against the 4 fF estimate, and the pch_n edge couples both about 50 mV above vdd. The core bench now fires sae 30 ns after the word line (151 mV, read correctly), and the bitlines were later redrawn to about 11 fF each. Why 71 mV was decided the wrong way was shown later by the offset bisection on the same layout (next entry): its sense amplifier flipped at -85 mV on the nominal die, because the sae route coupled 5.0 fF onto latch_b against 1.2 fF onto latch_a, so a read with rbl_a 71 mV below rbl_b still fell on the side of one. The mirror-image routing that followed brought that flip point to +2.8 mV.
 
 Sense offset of the drawn core
 ------------------------------
