@@ -25,10 +25,17 @@ rsae sae_source sae_in 1k
 
 xcore rbl_a rbl_b wbl_a wblb_a wbl_b wblb_b wwl rwl0 pch_in sae_in dout vvdd 0 wavid_core
 
-cload_pch_in pch_in 0 18f
-cload_sae_in sae_in 0 18f
-cload_rwl0 rwl0 0 23.8f
+* enable inputs and word line seen from the other seven pairs, dout into a flip-flop input
+* enable inputs at 2 fF and word line gates at 1.4 fF, each line 7 x 34.4 um at 0.172 fF/um
+cload_pch_in pch_in 0 55.4f
+cload_sae_in sae_in 0 55.4f
+cload_rwl0 rwl0 0 61f
 cload_dout dout 0 2f
+* the rest of this pair's pitch beyond the drawn core, at 0.172 fF/um
+* pch_in and sae_in 31.5 um, rwl0 31.8 um
+cwire_pch_in pch_in 0 5.4f
+cwire_sae_in sae_in 0 5.4f
+cwire_rwl0 rwl0 0 5.5f
 
 * each bitline pulled through 100 kohm to 0.9 vdd plus or minus half the difference
 * the control loop sets vhalf_a and vhalf_b to half the difference each

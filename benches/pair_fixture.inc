@@ -16,30 +16,30 @@ xwwl we wr_phase wwl vvdd 0 wavid_wwl_driver
 xpair d_a d_b wr_phase wwl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pch_in sae_in dout_int vvdd 0 wavid_column_pair
 
 * the other seven pairs
-* each word line: 14 m8 gates at 1.4 fF and 7 x 6 um of wire at 0.1 fF/um
-cload_rwl0 rwl0 0 23.8f
-cload_rwl1 rwl1 0 23.8f
-cload_rwl2 rwl2 0 23.8f
-cload_rwl3 rwl3 0 23.8f
-cload_rwl4 rwl4 0 23.8f
-cload_rwl5 rwl5 0 23.8f
-cload_rwl6 rwl6 0 23.8f
-cload_rwl7 rwl7 0 23.8f
-cload_rwl8 rwl8 0 23.8f
-cload_rwl9 rwl9 0 23.8f
-cload_rwl10 rwl10 0 23.8f
-cload_rwl11 rwl11 0 23.8f
-cload_rwl12 rwl12 0 23.8f
-cload_rwl13 rwl13 0 23.8f
-cload_rwl14 rwl14 0 23.8f
-cload_rwl15 rwl15 0 23.8f
-* enable inputs at 2 fF each and 7 x 6 um of wire
-cload_pch_in pch_in 0 18f
-cload_sae_in sae_in 0 18f
-* write word line: 7 x 64 pass gates at 0.8 fF
-cload_wwl wwl 0 360f
-* write drivers: 14 inputs at 2 fF
-cload_wr_phase wr_phase 0 28f
+* each word line: 14 m8 gates at 1.4 fF and 7 x 34.4 um of wire at 0.172 fF/um
+cload_rwl0 rwl0 0 61f
+cload_rwl1 rwl1 0 61f
+cload_rwl2 rwl2 0 61f
+cload_rwl3 rwl3 0 61f
+cload_rwl4 rwl4 0 61f
+cload_rwl5 rwl5 0 61f
+cload_rwl6 rwl6 0 61f
+cload_rwl7 rwl7 0 61f
+cload_rwl8 rwl8 0 61f
+cload_rwl9 rwl9 0 61f
+cload_rwl10 rwl10 0 61f
+cload_rwl11 rwl11 0 61f
+cload_rwl12 rwl12 0 61f
+cload_rwl13 rwl13 0 61f
+cload_rwl14 rwl14 0 61f
+cload_rwl15 rwl15 0 61f
+* enable inputs at 2 fF each and 7 x 34.4 um of wire at 0.172 fF/um
+cload_pch_in pch_in 0 55.4f
+cload_sae_in sae_in 0 55.4f
+* write word line: 7 x 64 pass gates at 0.8 fF and 7 x 16 x 34.4 um of wire at 0.172 fF/um
+cload_wwl wwl 0 1021f
+* write drivers: 14 inputs at 2 fF and 7 x 34.4 um of wire at 0.172 fF/um
+cload_wr_phase wr_phase 0 69.4f
 
 * pins, launched 1 ns after the falling clock edge through 1 kohm
 * cycle k runs from k x 100 ns, precharge first, and reads row k

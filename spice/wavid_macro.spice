@@ -19,8 +19,5 @@ xpair5 wdata10 wdata11 wr_phase wwl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8
 xpair6 wdata12 wdata13 wr_phase wwl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pch_in sae_in dout_int6 vvdd vss wavid_column_pair
 xpair7 wdata14 wdata15 wr_phase wwl rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pch_in sae_in dout_int7 vvdd vss wavid_column_pair
 
-* pch_in, sae_in and wr_phase run along the 8 pairs, 50 um at 0.1 fF/um
-cwire_pch_in pch_in vss 5f
-cwire_sae_in sae_in vss 5f
-cwire_wr_phase wr_phase vss 5f
+* each column pair carries its own share of the word lines, wwl, pch_in, sae_in and wr_phase
 .ends wavid_macro

@@ -41,10 +41,11 @@ xc15 wbl wblb wwl_cells rwl rbl vvdd 0 wavid_cell
 cwbl wbl 0 4f
 cwblb wblb 0 4f
 
-* wwl load of the other 15 columns: 496 pass-gate gates at 0.8 fF, plus 2 x 16 x 40 um of wire at 0.1 fF/um
+* wwl load of the other 15 columns: 496 pass-gate gates at 0.8 fF
 * the 16 cells here draw about 0.5 fF a gate (gate_ff), so 0.8 fF leaves room for wiring to each gate
 cgates wwl 0 397f
-cwire wwl 0 128f
+* wwl wire across the array, one track in each row: 8 pairs x 16 rows x 34.4 um, 4403 um at 0.172 fF/um
+cwire wwl 0 757f
 
 * cells start at q = 0
 .ic v(xc0.q)=0 v(xc0.qb)={vdd}
