@@ -23,7 +23,7 @@ xreplica6 vrwl vrwl vvdd vss wavid_bias_string
 xreplica7 vrwl vrwl vvdd vss wavid_bias_string
 
 * vrwl decap
-* about 1.8 pF, so a word line of about 27 fF moves vrwl by under 2 %
+* about 1.8 pF, so a word line of about 70 fF moves vrwl by under 4 %
 xdecap vrwl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * timing sink
