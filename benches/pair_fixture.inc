@@ -71,44 +71,5 @@ xp q d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xn q d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-* fine steps from each clock rise past the latest sae and latch
-* ngspice cuts the step to a tenth of the gap after each breakpoint, so pulse corners 0.9 ns apart
-* hold the steps under 0.5 ns. The window ends (fine_last + 1) x 3.6 ns after the rise, 21.6 ns unless
-* a deck shortens it, and sae must come 3 ns before its end so that its latch falls inside.
-* Elsewhere the steps grow to 5 ns.
-.param fine_spacing = 0.9n
-.param fine_last = 5
-vfine0 fine0 0 pulse(0 1 {50n + min(0, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine1 fine1 0 pulse(0 1 {50n + min(1, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine2 fine2 0 pulse(0 1 {50n + min(2, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine3 fine3 0 pulse(0 1 {50n + min(3, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine4 fine4 0 pulse(0 1 {50n + min(4, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-vfine5 fine5 0 pulse(0 1 {50n + min(5, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
-rfine0 fine0 0 1meg
-rfine1 fine1 0 1meg
-rfine2 fine2 0 1meg
-rfine3 fine3 0 1meg
-rfine4 fine4 0 1meg
-rfine5 fine5 0 1meg
-
-* sharp steps across the sae edge
-* At ff, 1.98 V, 0 C, steps of 0.35 ns into the sae edge let the solver take the whole StrongARM decision
-* in one 0.08 ns step and land on the wrong side of 61 mV. Corners 0.4 ns apart from sharp_start
-* (ns after the clock rise) for (sharp_last + 1) x 1.6 ns keep every step into the edge at 0.2 ns or less.
-* With sharp_on = 0 they fall on vfine0's corners and add nothing.
-.param sharp_spacing = 0.4n
-.param sharp_on = 0
-.param sharp_start = 0
-.param sharp_last = 3
-.param sharp_step = {sharp_on ? sharp_spacing : fine_spacing}
-vsharp0 sharp0 0 pulse(0 1 {50n + sharp_on * (sharp_start * 1n + min(0, sharp_last) * 4 * sharp_spacing)} {sharp_step} {sharp_step} {sharp_step} 100n)
-vsharp1 sharp1 0 pulse(0 1 {50n + sharp_on * (sharp_start * 1n + min(1, sharp_last) * 4 * sharp_spacing)} {sharp_step} {sharp_step} {sharp_step} 100n)
-vsharp2 sharp2 0 pulse(0 1 {50n + sharp_on * (sharp_start * 1n + min(2, sharp_last) * 4 * sharp_spacing)} {sharp_step} {sharp_step} {sharp_step} 100n)
-vsharp3 sharp3 0 pulse(0 1 {50n + sharp_on * (sharp_start * 1n + min(3, sharp_last) * 4 * sharp_spacing)} {sharp_step} {sharp_step} {sharp_step} 100n)
-rsharp0 sharp0 0 1meg
-rsharp1 sharp1 0 1meg
-rsharp2 sharp2 0 1meg
-rsharp3 sharp3 0 1meg
-
 * gear with klu, because trapezoidal steps ring on the sense and word-line edges
 .option method=gear klu

@@ -1,5 +1,6 @@
 pattern: column pair of 16 rows, one cell of each row on and the other off, read at the point
 .include $ROOT/benches/pair_fixture.inc
+.include $ROOT/benches/pair_steps.inc
 
 * even rows hold a on and b off, odd rows the reverse
 .ic v(xpair.xcore.xcell_a_q)={vdd} v(xpair.xcore.xcell_a_qb)=0 v(xpair.xcore.xcell_b_q)=0 v(xpair.xcore.xcell_b_qb)={vdd}
