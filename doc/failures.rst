@@ -128,3 +128,13 @@ Read energy of the drawn core
 -----------------------------
 
 With the extracted core in the pair, read and macro decks, the read bench gave 1.20 and 1.44 pJ a bit at tt on two draws, against 0.51 and 0.52 pJ on the schematic and the 1 pJ of the energy row. The pair's own charge is drawn at the two clock edges, and the extracted sae, pch_n, sense tail and latch nets carry 31 to 41 fF each, all swinging the full supply every cycle. The core is now drawn in three bands with back-to-back rows, 1688 um2 against 4291 um2, and those nets carry 6 to 16 fF each (106.6 fF in sum over sae, pch_n, the inner enable nodes and the sense tail, latch, win and drain nets, against 256.2 fF). The read bench on the compact core gives 0.86 pJ a bit at tt on the same two draws.
+
+Pair passes shared between runs
+-------------------------------
+
+To bring CI under 75 minutes, the pair bench kept each simulated pass (its rows and ngspice log) in a store beside the run folders, keyed by a hash of the models, seed, cells, deck and point, and a run at another point of the same corner and draw read its enrolment pass from there. Every run's figures then no longer came from its own simulation, and a store of results that other runs read is a cache, whatever its key. The store is gone with ``benches/pair_run.py``. The pair bench is a plain deck again, and one run reads its die at the corner's enrolment and at the four supply and temperature extremes in one ngspice process, moving between passes with ``option temp`` and ``alter``, so that 96 runs simulate the same 480 passes, each in the run that prints it. The lock now has a bit error rate row for each extreme in place of the ``at`` sweep.
+
+sae lost in a coarse step
+-------------------------
+
+A trial of the pair bench that ran its first six reads of each pass with steps of up to 5 ns lost sae in one read of two passes (tt, sample 2, at 1.62 V, 0 C and 1.98 V, 85 C), and every later read of the pass was measured against the next cycle's sae. A rerun with the timing nodes saved showed the cause. About 5 ns after the clock rose, in one accepted step of 1.7 ns, late_n fell from 1.63 to 0.11 V with ramp2 at -0.05 V, so rd_phase ended with the ramp at 0.58 V and sae never fired. late_n is held high only by its starved load while clk is high, and its hold device makes it a latch, whose other state the solver reached in one long step, as it did with the array's cells at reltol=3e-3. Every read of the pair bench now runs in the fine-step window from the clock rise, where steps stay under 0.5 ns.
