@@ -54,7 +54,7 @@ rthermometer thermometer 0 1k tc1=1m
 save v(dout) v(vvdd) v(vdd) v(clk) v(thermometer) v(xpair.rbl_a) v(xpair.rbl_b) v(xpair.xcore.sae)
 save v(clk_source) v(re_source) v(raddr0_source) v(raddr1_source) v(raddr2_source) v(raddr3_source)
 echo "pass read row bit_level rbl_a rbl_b vvdd sense_ns window_ns sharp_ns sharp_end_ns" > pair_rows.txt
-echo "pass vdd temp clock_high re_high address_high probe_first_ns probe_last_ns window_ns sharp_ns sharp_end_ns time_points" > pair_passes.txt
+echo "pass vdd temp clock_high re_high address_high probe_first_ns probe_last_ns window_ns sharp_ns sharp_end_ns time_points rbl_max" > pair_passes.txt
 
 * passes
 * 0: enrolment, 1.8 V, 27 C
@@ -182,7 +182,11 @@ while pass < 5
     end
   end
   let time_points = length(time)
-  echo "$&pass $&supply_level $&measured_temp $&clock_high $&re_high $&address_max $probe_text $window_text $&time_points" >> pair_passes.txt
+  let rbl_max = vecmax(v(xpair.rbl_a))
+  if vecmax(v(xpair.rbl_b)) > rbl_max
+    let rbl_max = vecmax(v(xpair.rbl_b))
+  end
+  echo "$&pass $&supply_level $&measured_temp $&clock_high $&re_high $&address_max $probe_text $window_text $&time_points $&rbl_max" >> pair_passes.txt
   echo "pass $&pass planned at $&supply V and $&temperature C ran at $&supply_level V and $&measured_temp C, $&time_points time points"
 
   let read = 0

@@ -9,7 +9,7 @@ from readout import BenchDataError, logic_level, main, read_table, run_file
 ROW_COLUMNS = ("pass", "read", "row", "bit_level", "rbl_a", "rbl_b", "vvdd", "sense_ns", "window_ns", "sharp_ns",
                "sharp_end_ns")
 PASS_COLUMNS = ("pass", "vdd", "temp", "clock_high", "re_high", "address_high", "probe_first_ns", "probe_last_ns",
-                "window_ns", "sharp_ns", "sharp_end_ns", "time_points")
+                "window_ns", "sharp_ns", "sharp_end_ns", "time_points", "rbl_max")
 ROWS = 16
 
 # pass number: supply, temperature and figure suffix, as benches/pair.sp runs them
@@ -154,6 +154,8 @@ def figures(rows, passes, vdd, temp):
     for index, (_, _, suffix) in PASSES.items():
         if index != ENROLMENT:
             result[f"ber_{suffix}"] = error_rate(reads[index], enrolment)
+    # above the kit's 1.95 V model range for nfet_01v8 at the high supply, so the figure is printed
+    result["rbl_max_v"] = max(plan[index]["rbl_max"] for index in PASSES)
     for index, (_, _, suffix) in PASSES.items():
         result[f"dv_mv_{suffix}"] = 1000 * rms_differential(reads[index])
         result[f"drop_v_{suffix}"] = mean_drop(reads[index])

@@ -34,7 +34,8 @@ def make_plan():
     for index, (vdd, temp, _) in pair_post.PASSES.items():
         entries.append({"pass": index, "vdd": vdd, "temp": temp, "clock_high": vdd, "re_high": vdd,
                         "address_high": vdd, "probe_first_ns": 11.0, "probe_last_ns": 12.5, "window_ns": 21.6,
-                        "sharp_ns": 11.1, "sharp_end_ns": 14.3, "time_points": 3000})
+                        "sharp_ns": 11.1, "sharp_end_ns": 14.3, "time_points": 3000,
+                        "rbl_max": vdd + 0.05})
     return entries
 
 
@@ -257,3 +258,13 @@ def test_reverse_order_reads_by_row():
     rows = make_rows({2: list(reversed(point))})
     result = pair_post.figures(rows, make_plan(), 1.8, 27)
     assert result["ber_1v62_85c"] == pytest.approx(1 / 16)
+
+
+@pytest.mark.parametrize("high_pass", [0, 4])
+def test_highest_bitline_is_the_largest_of_every_pass(high_pass):
+    plan = make_plan()
+    for entry in plan:
+        entry["rbl_max"] = 1.9 if entry["pass"] != high_pass else 2.07
+    plan[2]["rbl_max"] = 1.95
+    result = pair_post.figures(make_rows(), plan, 1.8, 27)
+    assert result["rbl_max_v"] == pytest.approx(2.07)
