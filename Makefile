@@ -4,7 +4,7 @@ SAMPLES ?= 0
 PYTHON_EXE ?= python3
 
 BENCHES = pair offset read sleep macro
-BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range pattern
+BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range sense_offset pattern
 
 .PHONY: all setup cosim test signoff key layout crossings $(BENCHES) $(BLOCK_BENCHES)
 

@@ -1,106 +1,406 @@
-wavid sense amplifier offset by trim search
+wavid sense offset in place: trim search of a bench current on rbl_a over reads of row 0
+.include $ROOT/benches/pair_fixture.inc
 
-.param vcm={vdd-0.4}
-.param dvin=0 dvnext=0
+* every cell holds one, as after the write of ones
+.ic v(xpair.xcore.xcell_a_q)={vdd} v(xpair.xcore.xcell_a_qb)=0
+.ic v(xpair.xcell_a1.q)={vdd} v(xpair.xcell_a1.qb)=0
+.ic v(xpair.xcell_a2.q)={vdd} v(xpair.xcell_a2.qb)=0
+.ic v(xpair.xcell_a3.q)={vdd} v(xpair.xcell_a3.qb)=0
+.ic v(xpair.xcell_a4.q)={vdd} v(xpair.xcell_a4.qb)=0
+.ic v(xpair.xcell_a5.q)={vdd} v(xpair.xcell_a5.qb)=0
+.ic v(xpair.xcell_a6.q)={vdd} v(xpair.xcell_a6.qb)=0
+.ic v(xpair.xcell_a7.q)={vdd} v(xpair.xcell_a7.qb)=0
+.ic v(xpair.xcell_a8.q)={vdd} v(xpair.xcell_a8.qb)=0
+.ic v(xpair.xcell_a9.q)={vdd} v(xpair.xcell_a9.qb)=0
+.ic v(xpair.xcell_a10.q)={vdd} v(xpair.xcell_a10.qb)=0
+.ic v(xpair.xcell_a11.q)={vdd} v(xpair.xcell_a11.qb)=0
+.ic v(xpair.xcell_a12.q)={vdd} v(xpair.xcell_a12.qb)=0
+.ic v(xpair.xcell_a13.q)={vdd} v(xpair.xcell_a13.qb)=0
+.ic v(xpair.xcell_a14.q)={vdd} v(xpair.xcell_a14.qb)=0
+.ic v(xpair.xcell_a15.q)={vdd} v(xpair.xcell_a15.qb)=0
+.ic v(xpair.xcore.xcell_b_q)={vdd} v(xpair.xcore.xcell_b_qb)=0
+.ic v(xpair.xcell_b1.q)={vdd} v(xpair.xcell_b1.qb)=0
+.ic v(xpair.xcell_b2.q)={vdd} v(xpair.xcell_b2.qb)=0
+.ic v(xpair.xcell_b3.q)={vdd} v(xpair.xcell_b3.qb)=0
+.ic v(xpair.xcell_b4.q)={vdd} v(xpair.xcell_b4.qb)=0
+.ic v(xpair.xcell_b5.q)={vdd} v(xpair.xcell_b5.qb)=0
+.ic v(xpair.xcell_b6.q)={vdd} v(xpair.xcell_b6.qb)=0
+.ic v(xpair.xcell_b7.q)={vdd} v(xpair.xcell_b7.qb)=0
+.ic v(xpair.xcell_b8.q)={vdd} v(xpair.xcell_b8.qb)=0
+.ic v(xpair.xcell_b9.q)={vdd} v(xpair.xcell_b9.qb)=0
+.ic v(xpair.xcell_b10.q)={vdd} v(xpair.xcell_b10.qb)=0
+.ic v(xpair.xcell_b11.q)={vdd} v(xpair.xcell_b11.qb)=0
+.ic v(xpair.xcell_b12.q)={vdd} v(xpair.xcell_b12.qb)=0
+.ic v(xpair.xcell_b13.q)={vdd} v(xpair.xcell_b13.qb)=0
+.ic v(xpair.xcell_b14.q)={vdd} v(xpair.xcell_b14.qb)=0
+.ic v(xpair.xcell_b15.q)={vdd} v(xpair.xcell_b15.qb)=0
 
-vsupply vvdd 0 {vdd}
+* trim current
+* a positive value pulls rbl_a down while the word line is high, lowering rbl_a - rbl_b
+* the current runs on through sae to the word line's fall as a cell's would, because a current that
+* stopped short of sae left the cells' own difference to act alone over the gap and made dv at sae follow
+* where sae fell (3 mV for 0.19 ns at 590 nA in one draw at tt)
+* the element reaches the column pair's inner net by its flattened name
+* current sources with pwl waveforms, because ngspice sets no breakpoint for a pulse that alter moves
+* mid-run and a voltage source keeps its old next breakpoint, while a current source's pwl registers
+* its next corner at the first breakpoint after the alter
+ibench xpair.rbl_a 0 pwl(1 0 1.1 0 1.2 0 1.3 0)
 
-* bitlines
-* 100 kohm leaves each bitline floating during the decision, so kickback acts as on the array
-* 9 fF of cells and wire, to which the sense input, its lift capacitor and the precharge drains add about 13 fF
-vbitline_a source_a 0 pwl(0 {vcm+dvin/2} 12n {vcm+dvin/2} 12.2n {vcm+dvnext/2})
-vbitline_b source_b 0 pwl(0 {vcm-dvin/2} 12n {vcm-dvin/2} 12.2n {vcm-dvnext/2})
-rbitline_a source_a rbl_a 100k
-rbitline_b source_b rbl_b 100k
-cbitline_a rbl_a 0 9f
-cbitline_b rbl_b 0 9f
-
-* enable
-vprecharge pch_source 0 {vdd}
-vsense sae_source 0 pulse(0 {vdd} 1n 150p 150p 10n 20n)
-rprecharge pch_source pch_in 1k
-rsense sae_source sae_in 1k
-xenable pch_in sae_in pch_n sae vvdd 0 wavid_enable
-* three precharge gates
-cprecharge pch_n 0 4f
-
-xdut rbl_a rbl_b sae q vvdd 0 wavid_sense
-
-* next stage
-xload_n q_load q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xload_p q_load q vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* step control
+* corners from the word line's rise to past the decision, so that neither the timing block's detector
+* nor the StrongARM can be stepped over
+istep 0 step_corners pwl(1 0 1.1 0)
+rstep step_corners 0 1meg
+* corners on the clock's, so that the pwl corners above are registered in every read
+ianchor 0 clock_corners pulse(0 1u 50n 0.2n 0.2n 49.8n 100n)
+ranchor clock_corners 0 1meg
 
 .control
-save v(q) v(sae) v(vvdd) v(xdut.win_a) v(xdut.win_b)
+save v(clk) v(vvdd) v(dout) v(rwl0) v(xpair.rbl_a) v(xpair.rbl_b) v(xpair.xcore.sae)
++ v(xpair.xcore.xsense_win_a) v(xpair.xcore.xsense_win_b)
 
-* binary search on the input differential, 121.44 mV in 12 steps
-* a step still metastable at the end of sae lies on the trip point, once the bracket is under 1 mV
-* the range is off centre so that no step lands on exactly zero, where a latch with no mismatch never resolves
-* search state lives in variables because every tran opens a new plot
-set low = -60e-3
-set high = 61.44e-3
-set undecided = 0
-repeat 12
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam dvin = $middle
-  alterparam dvnext = $middle
-  reset
-  tran 10p 10.5n
-  let last = length(time) - 1
-  let supply = v(vvdd)[last]
-  let bit = v(q)[last]
-  let side_a = v(xdut.win_a)[last]
-  let side_b = v(xdut.win_b)[last]
-  set supply = "$&supply"
-  set decided = 0
-  if side_a > 0.8 * supply
-    if side_b < 0.2 * supply
-      if bit > 0.8 * supply
-        set high = $middle
-        set decided = 1
+* row 0 on every read
+alter @vraddr0[pulse] = [ 0 0 1 0.2n 0.2n 1n 2 ]
+alter @vraddr1[pulse] = [ 0 0 1 0.2n 0.2n 1n 2 ]
+alter @vraddr2[pulse] = [ 0 0 1 0.2n 0.2n 1n 2 ]
+alter @vraddr3[pulse] = [ 0 0 1 0.2n 0.2n 1n 2 ]
+
+* read r runs from the clock rise at 50 + 100 r ns to the clock fall at 100 (r + 1) ns
+* the transient stops in each precharge half to set the next read's current and corners
+let stop_time = 40e-9
+delete all
+stop when time > $&stop_time
+tran 0.1n 4.2u 0 5n
+
+* kinds: 0 settle, 2 forced one, 3 forced zero, 4 trial
+let read = 0
+let kind = 0
+let bench_current = 0
+let settle_reads = 2
+* a run that needs more reads fails
+let last_read = 40
+* leads from the clock rise, guessed for read 0 and then taken from each read
+let rwl_lead = 0.9e-9
+let sense_lead = 16e-9
+let rwl_fall_lead = 20e-9
+* corners up to 0.8 ns apart until 0.8 ns before sae, then these, from sae
+let coarse_spacing = 0.8e-9
+* a settle or trial read gets dense corners across the sae edge, where rbl_a - rbl_b is read, and a
+* forced read, whose decision is far from its trip point, a few
+compose fine_offsets values 0 0.25e-9 0.35e-9 0.45e-9 0.55e-9 0.8e-9 1.2e-9 1.6e-9 2.0e-9 2.4e-9 2.8e-9 3.2e-9 3.6e-9 4.0e-9
+let fine_offsets = fine_offsets - 0.4e-9
+compose forced_offsets values 0 0.4e-9 0.8e-9 1.2e-9
+let forced_offsets = forced_offsets - 0.4e-9
+
+* search in bench current, search 1 after a forced one and then search 0 after a forced zero
+* the bracket runs from a current that read one (lower) to one that read zero (higher)
+let search = 1
+let trials = 0
+let max_trials = 12
+let have_one = 0
+let have_zero = 0
+let one_current = 0
+let zero_current = 0
+let trial_current = 0 * vector(max_trials)
+let trial_dv = 0 * vector(max_trials)
+let trial_cm = 0 * vector(max_trials)
+let trial_drop = 0 * vector(max_trials)
+* first target as a differential at sae, turned into a current with the gain
+let first_dv = -3e-3
+let tolerance_dv = 0.2e-3
+let force_dv = 0.1
+* regeneration time constant of the distance estimate
+let tau = 0.2e-9
+* dv per A of bench current, guessed until the first forced read
+let gain = -1.5e5
+let settle_dv = 0
+let target_current = 0
+let step_current = 0
+let trip_one = 0
+let trip_zero = 0
+let cm_one = 0
+let drop_one = 0
+let one_bracket = 0
+let zero_bracket = 0
+let first_trial_ns = 0
+let forced_decide = 0
+let last_trial_ns = 0
+let done = 0
+let failed = 0
+
+echo "read kind current_na dv_mv cm_v drop_v sense_ns decide_ns bit"
+while done = 0
+  * current and corners of this read, placed from the read before
+  let clock_rise = 50e-9 + read * 100e-9
+  let current_start = clock_rise + rwl_lead
+  let current_end = clock_rise + rwl_fall_lead - 0.2e-9
+  let current_shape = 0 * vector(8)
+  let current_shape[0] = current_start
+  let current_shape[2] = current_start + 0.2e-9
+  let current_shape[3] = bench_current
+  let current_shape[4] = current_end
+  let current_shape[5] = bench_current
+  let current_shape[6] = current_end + 0.2e-9
+  alter @ibench[pwl] = current_shape
+  let offsets = fine_offsets
+  if kind = 2
+    let offsets = forced_offsets
+  end
+  if kind = 3
+    let offsets = forced_offsets
+  end
+  let coarse_count = ceil((sense_lead - 1.2e-9) / coarse_spacing)
+  let coarse_step = (sense_lead - 1.2e-9) / coarse_count
+  let corner_count = coarse_count + length(offsets)
+  let step_shape = 0 * vector(2 * corner_count)
+  let corner = 0
+  while corner < corner_count
+    let corner_time = clock_rise + 0.4e-9 + corner * coarse_step
+    if corner >= coarse_count
+      let fine_index = corner - coarse_count
+      let corner_time = clock_rise + sense_lead + offsets[$&fine_index]
+    end
+    let even = 2 * corner
+    let odd = even + 1
+    let step_shape[$&even] = corner_time
+    let step_shape[$&odd] = (corner - 2 * floor(corner / 2)) * 1e-6
+    let corner = corner + 1
+  end
+  alter @istep[pwl] = step_shape
+  let stop_time = (read + 1) * 100e-9 + 2e-9
+  delete all
+  stop when time > $&stop_time
+  resume
+
+  * measure the read
+  let clock_from = clock_rise - 10e-9
+  let read_end = (read + 1) * 100e-9 - 0.5e-9
+  meas tran supply find v(vvdd) at=$&read_end
+  let half = supply / 2
+  meas tran clock_time when v(clk)=$&half rise=1 td=$&clock_from
+  meas tran rwl_time when v(rwl0)=0.2 rise=1 td=$&clock_time
+  meas tran sense_time when v(xpair.xcore.sae)=0.2 rise=1 td=$&clock_time
+  meas tran a_level find v(xpair.rbl_a) at=$&sense_time
+  meas tran b_level find v(xpair.rbl_b) at=$&sense_time
+  meas tran vvdd_level find v(vvdd) at=$&sense_time
+  meas tran dout_end find v(dout) at=$&read_end
+  meas tran win_a_end find v(xpair.xcore.xsense_win_a) at=$&read_end
+  meas tran win_b_end find v(xpair.xcore.xsense_win_b) at=$&read_end
+  meas tran rwl_fall_time when v(rwl0)=0.2 fall=1 td=$&sense_time
+  let dv = a_level - b_level
+  let cm = (a_level + b_level) / 2
+  let drop = vvdd_level - cm
+  if kind = 0
+    let rwl_lead = rwl_time - clock_time
+    let sense_lead = sense_time - clock_time
+    let rwl_fall_lead = rwl_fall_time - clock_time
+  end
+  if kind = 4
+    let rwl_lead = rwl_time - clock_time
+    let sense_lead = sense_time - clock_time
+    let rwl_fall_lead = rwl_fall_time - clock_time
+  end
+  let bit = -1
+  if dout_end > 0.8 * supply
+    if win_a_end > 0.8 * supply
+      if win_b_end < 0.2 * supply
+        let bit = 1
       end
     end
   end
-  if side_b > 0.8 * supply
-    if side_a < 0.2 * supply
-      if bit < 0.2 * supply
-        set low = $middle
-        set decided = 1
+  if dout_end < 0.2 * supply
+    if win_b_end > 0.8 * supply
+      if win_a_end < 0.2 * supply
+        let bit = 0
       end
     end
   end
-  if $decided = 0
-    let width = $high - $low
-    if width > 1e-3
-      set undecided = 1
-    else
-      set low = $middle
-      set high = $middle
+  let decide = 0
+  if kind > 0
+    if bit >= 0
+      let split = abs(v(xpair.xcore.xsense_win_a) - v(xpair.xcore.xsense_win_b))
+      meas tran decide_time when split=$&half rise=1 td=$&sense_time
+      let decide = decide_time - sense_time
     end
+  end
+  let current_na = bench_current * 1e9
+  let dv_mv = dv * 1e3
+  let sense_ns = (sense_time - clock_time) * 1e9
+  let decide_ns = decide * 1e9
+  echo "$&read $&kind $&current_na $&dv_mv $&cm $&drop $&sense_ns $&decide_ns $&bit"
+
+  * an undecided read, or a forced read that reads the other value, ends the run
+  if bit < 0
+    let failed = 1
     break
   end
+  if kind = 2
+    if bit = 0
+      let failed = 1
+      break
+    end
+  end
+  if kind = 3
+    if bit = 1
+      let failed = 1
+      break
+    end
+  end
+
+  * settle reads give the differential without current, the first forced read the current's gain
+  if kind = 0
+    let settle_dv = dv
+    let target_current = (first_dv - settle_dv) / gain
+  end
+  if kind > 1
+    if kind < 4
+      let forced_decide = decide
+    end
+  end
+  if read = settle_reads
+    let slope = (dv - settle_dv) / bench_current
+    if slope < 0
+      let gain = slope
+    end
+    let target_current = (first_dv - settle_dv) / gain
+  end
+
+  * trial: move this search's bracket and choose the next current
+  if kind = 4
+    if first_trial_ns = 0
+      let first_trial_ns = sense_ns
+    end
+    let last_trial_ns = sense_ns
+    let trial_current[$&trials] = bench_current
+    let trial_dv[$&trials] = dv
+    let trial_cm[$&trials] = cm
+    let trial_drop[$&trials] = drop
+    let trials = trials + 1
+    * the first step of the first search from the distance to the trip point that the decision time
+    * gives, taking the forced read as force_dv away, and the steps after it doubling
+    if search = 1
+      if trials = 1
+        let step_dv = 1.5 * force_dv * exp((forced_decide - decide) / tau)
+        if step_dv < 0.5e-3
+          let step_dv = 0.5e-3
+        end
+        if step_dv > 8e-3
+          let step_dv = 8e-3
+        end
+        let step_current = step_dv / abs(gain)
+      end
+    end
+    if bit = 1
+      let have_one = 1
+      let one_current = bench_current
+    else
+      let have_zero = 1
+      let zero_current = bench_current
+    end
+    if have_one = 1
+      if have_zero = 1
+        let width = zero_current - one_current
+        if width < 0
+          let failed = 1
+          break
+        end
+        if width < abs(tolerance_dv / gain)
+          * trip point: the differential of the search's trials fitted against current, at the bracket's middle
+          let used = vector(max_trials) lt trials
+          let count = trials
+          let mean_current = mean(used * trial_current) * max_trials / count
+          let mean_dv = mean(used * trial_dv) * max_trials / count
+          let mean_cm = mean(used * trial_cm) * max_trials / count
+          let mean_drop = mean(used * trial_drop) * max_trials / count
+          let spread = mean(used * (trial_current - mean_current) ^ 2)
+          let fit_dv = mean(used * (trial_current - mean_current) * (trial_dv - mean_dv)) / spread
+          let fit_cm = mean(used * (trial_current - mean_current) * (trial_cm - mean_cm)) / spread
+          let fit_drop = mean(used * (trial_current - mean_current) * (trial_drop - mean_drop)) / spread
+          let trip_current = (one_current + zero_current) / 2
+          let trip_dv = mean_dv + fit_dv * (trip_current - mean_current)
+          let trip_cm = mean_cm + fit_cm * (trip_current - mean_current)
+          let trip_drop = mean_drop + fit_drop * (trip_current - mean_current)
+          if search = 1
+            let trip_one = trip_dv
+            let cm_one = trip_cm
+            let drop_one = trip_drop
+            let one_bracket = width
+            * after a forced zero, start from this bracket's ends
+            let target_current = one_current
+            let step_current = width
+            let search = 0
+            let trials = 0
+            let have_one = 0
+            let have_zero = 0
+          else
+            let trip_zero = trip_dv
+            let zero_bracket = width
+            let done = 1
+            break
+          end
+        else
+          let target_current = one_current + width / 2
+        end
+      else
+        let target_current = bench_current + step_current
+        let step_current = step_current * 2
+      end
+    else
+      let target_current = bench_current - step_current
+      let step_current = step_current * 2
+    end
+    if trials >= max_trials
+      let failed = 1
+      break
+    end
+  end
+
+  * next read: settle, then a forced read before every trial
+  let read = read + 1
+  if read >= last_read
+    let failed = 1
+    break
+  end
+  if read < settle_reads
+    let kind = 0
+    let bench_current = 0
+  else
+    if kind = 2
+      let kind = 4
+    else
+      if kind = 3
+        let kind = 4
+      else
+        let kind = 3 - search
+      end
+    end
+    if kind = 4
+      let bench_current = target_current
+    else
+      let bench_current = target_current + (2 * search - 1) * force_dv / gain
+    end
+  end
 end
 
-* two reads: a zero, then a one 10 mV above the trip point
-* an undecided search skips this run, so the measure below fails and voids the run
-let trip = ($low + $high) / 2
-set trip = "$&trip"
-if $undecided = 0
-  let lead = trip - 20e-3
-  let next = trip + 10e-3
-  alterparam dvin = $&lead
-  alterparam dvnext = $&next
-  reset
-  tran 10p 25n
-end
-let half = $supply / 2
-meas tran sense_to_q trig v(sae) val=$&half rise=2 targ v(q) val=$&half td=20n rise=1
-let decision_ns = sense_to_q * 1e9
-if $undecided = 0
-  let offset_mv = $trip * 1e3
+* offset: rbl_a - rbl_b at sae where the decision after a one flips
+* a negative offset reads one with rbl_a below rbl_b by up to that much, a positive one needs rbl_a above
+if failed = 0
+  let offset_mv = trip_one * 1e3
+  let offset_after_zero_mv = trip_zero * 1e3
+  let memory_mv = (trip_one - trip_zero) * 1e3
+  let cm_sae_v = cm_one
+  let drop_sae_v = drop_one
+  let resolution_mv = max(abs(one_bracket * gain), abs(zero_bracket * gain)) * 1e3
+  let reads = read + 1
+  let trial_drift_ns = last_trial_ns - first_trial_ns
   echo "offset_mv = $&offset_mv"
-  echo "decision_ns = $&decision_ns"
+  echo "offset_after_zero_mv = $&offset_after_zero_mv"
+  echo "memory_mv = $&memory_mv"
+  echo "cm_sae_v = $&cm_sae_v"
+  echo "drop_sae_v = $&drop_sae_v"
+  echo "resolution_mv = $&resolution_mv"
+  echo "reads = $&reads"
+  echo "trial_drift_ns = $&trial_drift_ns"
 end
 .endc
 .end
