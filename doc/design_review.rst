@@ -143,6 +143,66 @@ The first cut worked on the nominal die and missed with mismatch. It was reviewe
      - As V5 and V6.
      - timed runs in the README
 
+Review of the drawn core
+------------------------
+
+With the core drawn and extracted, the design was read again from its netlists, benches and records, a clean-clone CI run was repeated, and one pair pass was rerun with the sense nodes saved. A second reading of the resulting changes added the cases Y1 to Y5. Y1, Y3 and Y5 concern the real-number model, the agreement bench and the sequencer's checks, and are taken up with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - The pair bench kept each simulated pass in a store beside the run folders, so a run at one point printed figures from an enrolment pass that another run had simulated.
+     - high
+     - One run a die. The pair deck reads its die at the enrolment (1.8 V, 27 C) and at the four supply and temperature extremes in one ngspice process, moving between passes with ``option temp`` and ``alter`` of every supply-dependent source and placing its windows with ``alter``. The lock has a bit error rate row for each extreme.
+     - pair bench (ber_1v62_0c to ber_1v98_85c); @X1RUN@
+   * - X2
+     - The offset bench held the sense amplifier alone with its inputs behind 100 kohm at vdd - 0.4 V, while in the array the input channels pull both bitlines down by about 0.55 V at sae and the line capacitance, precharge release, lift and kickback set the decision. A fit of the pair reads gave about 6.5 mV of offset and a mean of -4 to -6 mV, against the bench's 4 mV and no mean.
+     - high
+     - The offset bench reads the drawn core in place: the pair fixture's bias, timing, decoder and column pair, row 0's word line open, and a bench current on rbl_a during the read window, trimmed until the decision flips. ``offset_mv`` is rbl_a - rbl_b at sae there, with the common mode at sae beside it. The old bench stays as the block bench ``sense_offset``.
+     - offset_sigma rows; goal sense_ratio; the pair bench's ``against_sign``; @X2RUN@
+   * - X3
+     - Model parameters from a separate stack bench belong to another die, and parameters taken from the read itself make the agreement tautological.
+     - high
+     - The agreement bench measures each cell's current, the sense delay, the line capacitance and the in-place offset in the same netlist and run as the bits, independently of the read, and is judged on the per-read differential too.
+     - open: agree row, in ``signoff/pending`` with the model
+   * - X4
+     - The estimated wires assumed a 6 um pair while the drawn core is 34.4 um wide, and each read's word-line charge comes out of the reference current, so sae comes later over the first reads.
+     - medium
+     - Wires follow the drawn pitch (0.172 fF/um for a met2 track between neighbours, from a Magic extraction): about 70 fF a word line. The loss is 18 to 39 % of the reference on the nominal die (39 % at ss, 1.62 V, 0 C), and is left in place because the drop at sae holds and the latest settled sae there, 16.3 ns, leaves 31.6 ns of the high half. Holding it under 10 % needs about 4.7 uA of reference, about 0.1 pJ a bit more. The pair bench starts each pass at the settled bias and fails a read whose sae falls outside its windows.
+     - ``benches/blocks/settle.sp`` at every corner and extreme; pair bench windows; read bench (energy row)
+   * - X5
+     - The input drains have no reset, so after a decision one starts the precharge near vss and the other a threshold below vvdd, and the next decision may lean on the last one. A reverse-order read changed 2 of 1,280 bits.
+     - medium
+     - Two 0.42/0.15 PMOS, one each side, join drain_a and drain_b while sae is low. The drains are not reset to vvdd, which keeps the decision at low common mode.
+     - offset bench (``memory_mv``); reverse-order read of 32 draws at tt in ``doc/runs.rst``
+   * - X6
+     - The highest bitline level, 2.07 V at ff, 1.98 V, 0 C from the precharge release, is above the kit's 1.95 V model range for nfet_01v8, as is the 1.98 V supply itself.
+     - low
+     - Stated with the figures. The pair bench prints the highest bitline level of each pass.
+     - pair bench (``rbl_max_v``)
+   * - X7
+     - The energy row's margin is thin, and its four draws never read a balanced pair.
+     - medium
+     - The energy row stays met after the wires of X4. The read bench is run on the nominal die and at ff as well, and the pair's own share is given below.
+     - read bench at tt (row), and at ff on the nominal die and with mismatch (``doc/runs.rst``)
+   * - Y2
+     - An in-place offset bench with the word lines off would decide at vvdd or above, 0.15 to 0.5 V over the array's common mode.
+     - high
+     - As X2: row 0's word line opens as in a read, and the bench prints the common mode at sae. A probit fit of the pair bench's reads checks it at the corners' own points.
+     - offset rows; ``benches/offset_fit.py`` over the pair reads
+   * - Y4
+     - A pass that sets no temperature keeps the previous pass's, and nothing checked where a pass ran.
+     - medium
+     - Every pass sets its own temperature and every supply-dependent source. A bench thermometer (1 mA into a resistor with tc1 = 1m) gives the temperature each pass ran at, and the post script fails a run whose measured supply, source levels or temperature differ from the pass's plan.
+     - pair bench (``pair_passes.txt``, ``vdd_*`` and ``temp_*``)
+
 Budgets against the design
 --------------------------
 
