@@ -4,11 +4,7 @@ SAMPLES ?= 0
 PYTHON_EXE ?= python3
 
 BENCHES = pair offset read sleep macro
-<<<<<<< HEAD
-BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range settle pattern
-=======
-BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range sense_offset pattern
->>>>>>> offset
+BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range settle sense_offset pattern
 
 .PHONY: all setup cosim test signoff key layout crossings $(BENCHES) $(BLOCK_BENCHES)
 
