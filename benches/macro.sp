@@ -61,20 +61,22 @@ rwdata15 wdata_s15 wdata15 1k
 
 * fine steps from each clock rise past the latest sae and latch, and over the clock fall
 * ngspice cuts the step to a tenth of the gap after each breakpoint, so pulse corners 0.9 ns apart
-* hold the steps under 0.5 ns. Each pulse covers 3.6 ns of a cycle. Below 1.7 V (ss) six pulses cover
-* 21.6 ns after the rise, where sae comes 10 to 15 ns after it over 32 draws of the pair bench;
-* elsewhere four cover 14.4 ns, against 4 to 8.5 ns at tt and ff. Pulses past the window repeat the
+* hold the steps under 0.5 ns. Each pulse covers 3.6 ns of a cycle. Below 1.7 V (ss) eight pulses cover
+* 28.8 ns after the rise, where a settled read's sae comes up to about 20 ns after it in the pair bench;
+* elsewhere five cover 18 ns, against up to about 10 ns at tt and 7.5 ns at ff. Pulses past the window repeat the
 * last one, and the last pulse covers the fall that ends a write. A pwl repeated with r= or written
 * by alter crashes ngspice once the mismatch models are loaded. Outside the windows steps may grow
 * to 5 ns.
 .param fine_spacing = 0.9n
-.param fine_last = {vdd < 1.7 ? 5 : 3}
+.param fine_last = {vdd < 1.7 ? 7 : 4}
 vfine0 fine0 0 pulse(0 1 {50n + min(0, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine1 fine1 0 pulse(0 1 {50n + min(1, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine2 fine2 0 pulse(0 1 {50n + min(2, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine3 fine3 0 pulse(0 1 {50n + min(3, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine4 fine4 0 pulse(0 1 {50n + min(4, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine5 fine5 0 pulse(0 1 {50n + min(5, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine6 fine6 0 pulse(0 1 {50n + min(6, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
+vfine7 fine7 0 pulse(0 1 {50n + min(7, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine_fall fine_fall 0 pulse(0 1 99.5n {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 rfine0 fine0 0 1meg
 rfine1 fine1 0 1meg
@@ -82,6 +84,8 @@ rfine2 fine2 0 1meg
 rfine3 fine3 0 1meg
 rfine4 fine4 0 1meg
 rfine5 fine5 0 1meg
+rfine6 fine6 0 1meg
+rfine7 fine7 0 1meg
 rfine_fall fine_fall 0 1meg
 
 * gear with klu, because trapezoidal steps ring on the sense and word-line edges. reltol stays at
