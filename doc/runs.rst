@@ -1299,3 +1299,138 @@ The six macro runs read 0 errors (no wrong pattern bit, unresolved key bit, word
 Run times, from the files of each run folder: a pair run 37.6 s on average (480 runs, 301 CPU minutes; 480 passes simulated and 448 read from the pass store), a macro run 38.6 to 47.5 minutes (ff fastest, ss slowest; 257 CPU minutes), offset 3.6 s (96 runs), read 23.8 s (8 runs), stack 0.7 s (99 runs), sleep 43 s and its planted-fault rerun 47 s.
 
 The same command on a fresh clone of edd0d8b, which adds only the printing of stored pass logs and these notes, took 64 minutes 11 seconds, and printed the same figures and keys as above. Its run times: a pair run 32.9 s on average (a simulated pass 32.7 s; 263 CPU minutes), a macro run 35.4 to 42.7 minutes (233 CPU minutes), offset 3.4 s, read 20.2 s, stack 0.6 s, sleep 40 s and its fault rerun 41 s. A third run, of e0a29b1, which drops the pair fixture's unused thermometer source, took 60 minutes 38 seconds and printed the same figures and keys again (a simulated pair pass 30.2 s, a macro run 34.5 to 41.7 minutes). No other simulation ran on the machine during any of the three runs, and what made the first one longer is not yet shown.
+
+Word-line loads at the drawn pitch and the settling bias
+--------------------------------------------------------
+
+The estimated wires now follow the drawn pair pitch of 34.4 um. The figure per um comes from a Magic extraction (the kit's default extract style) of a 34.4 um met2 track between two grounded neighbours at the core's 0.6 um pitch: 5.92 fF, or 0.172 fF/um (0.081 fF/um for the track alone). The extracted core already carries 2.64 um of rwl0, 2.9 um each of pch_in and sae_in and 21.15 um of wwl, so the column pair adds the rest of its pitch. A word line seen from one pair is then 61 fF for the other seven pairs (14 M8 gates at 1.4 fF and 7 x 34.4 um) and about 70 fF in all, against 28 fF before. pch_in and sae_in carry 55.4 fF for the other pairs, wr_phase 69.4 fF and wwl 1.02 pF. The write bench at ss with the heavier wwl raised it in 1.33 ns and wrote all 16 cells, and the readpath bench at ss gave a word-line rise of 1.10 ns and a vrwl dip of 3.0 %. core_cycle at ss moved from 52.41 to 52.44 ns.
+
+Each read charges its word line from vrwl, which takes the charge from the reference current, so the replica, the cells and the timing sink run below their static current once reads follow each other. ``benches/blocks/settle.sp`` reads 24 rows of the pair fixture with every cell at one on the nominal die (steps of at most 0.5 ns) and compares the first read with the settled ones (``signoff sim signoff/wavid.toml settle --corner C --samples 0``, with ``--at vdd=1.62,1.98 --at temp=0,85`` for the extremes). The loss is one minus the settled replica current over the static one. sae is the clock rise to sae at 0.2 V, and the room is what is left of the 50 ns high half after the StrongARM outputs split by half the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - vrwl, first to settled
+     - Static reference
+     - Loss
+     - sae, first to settled
+     - Room left
+   * - tt, 1.8 V, 27 C
+     - 0.662 to 0.652 V
+     - 1.52 uA
+     - 27.1 %
+     - 6.90 to 8.29 ns
+     - 40.4 ns
+   * - tt, 1.62 V, 0 C
+     - 0.670 to 0.659 V
+     - 1.29 uA
+     - 32.2 %
+     - 8.18 to 10.52 ns
+     - 36.7 ns
+   * - tt, 1.62 V, 85 C
+     - 0.616 to 0.602 V
+     - 1.30 uA
+     - 28.8 %
+     - 7.56 to 9.77 ns
+     - 38.1 ns
+   * - tt, 1.98 V, 0 C
+     - 0.688 to 0.680 V
+     - 1.75 uA
+     - 24.6 %
+     - 6.30 to 7.43 ns
+     - 41.6 ns
+   * - tt, 1.98 V, 85 C
+     - 0.636 to 0.627 V
+     - 1.74 uA
+     - 22.7 %
+     - 6.60 to 7.81 ns
+     - 41.1 ns
+   * - ss, 1.62 V, 0 C
+     - 0.710 to 0.693 V
+     - 1.12 uA
+     - 39.0 %
+     - 11.10 to 16.27 ns
+     - 31.6 ns
+   * - ss, 1.62 V, 85 C
+     - 0.655 to 0.635 V
+     - 1.13 uA
+     - 35.0 %
+     - 10.34 to 14.53 ns
+     - 33.3 ns
+   * - ss, 1.98 V, 0 C
+     - 0.728 to 0.717 V
+     - 1.54 uA
+     - 29.7 %
+     - 8.35 to 10.64 ns
+     - 38.3 ns
+   * - ss, 1.98 V, 85 C
+     - 0.675 to 0.662 V
+     - 1.54 uA
+     - 27.3 %
+     - 8.67 to 10.97 ns
+     - 37.8 ns
+   * - ff, 1.62 V, 0 C
+     - 0.634 to 0.627 V
+     - 1.52 uA
+     - 25.8 %
+     - 5.70 to 6.85 ns
+     - 40.9 ns
+   * - ff, 1.62 V, 85 C
+     - 0.581 to 0.572 V
+     - 1.53 uA
+     - 23.3 %
+     - 5.62 to 6.53 ns
+     - 41.8 ns
+   * - ff, 1.98 V, 0 C
+     - 0.651 to 0.647 V
+     - 2.05 uA
+     - 20.0 %
+     - 4.67 to 5.13 ns
+     - 44.0 ns
+   * - ff, 1.98 V, 85 C
+     - 0.600 to 0.594 V
+     - 2.03 uA
+     - 18.2 %
+     - 4.95 to 5.42 ns
+     - 43.7 ns
+
+The bias settles within about five reads, and later reads agree to 0.1 ns. With the 6 um wires the same bench gave a loss of 10.7 % at tt. The word lines draw 0.37 to 0.46 uA, so a loss under 10 % would need about 4.7 uA of reference at ss, 1.62 V, 0 C, about 0.1 pJ a bit more against an energy row at 0.88 pJ. The loss is left in place: the cells and the timing sink lose current alike, and the latest settled sae leaves 31.6 ns of the high half at the worst point. The mean drop at sae on the nominal die moved from the first read to the settled ones by 0.057 to 0.087 V at ss, 1.62 V, 0 C, 0.067 to 0.073 V at tt and 0.083 to 0.084 V at ff, 1.98 V, 85 C; why it grows at ss is not yet shown.
+
+The read bench after the wire change (``signoff sim signoff/wavid.toml read --corner C --samples 4``, and ``--samples 0`` for the nominal die):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - energy_pj
+     - pair_pj
+     - shared_pj
+     - precharge_pj
+     - cycle_ns
+   * - tt, samples 1 to 4
+     - 0.8746 to 0.8771
+     - 0.7008 to 0.7066
+     - 1.3482 to 1.4065
+     - 0.4368 to 0.4492
+     - 8.03 to 10.00
+   * - ff, 1.98 V, 85 C, nominal die
+     - 1.6384
+     - 1.3348
+     - 2.4290
+     - 0.6588
+     - 6.77
+   * - ff, 1.98 V, 85 C, samples 1 to 4
+     - 1.3756 to 1.4066
+     - 1.0682 to 1.0921
+     - 2.4158 to 2.5311
+     - 0.6527 to 0.6704
+     - 5.93 to 6.70
+   * - ss, 1.62 V, 0 C, samples 1 to 4
+     - 0.7084 to 0.7202
+     - 0.5846 to 0.5992
+     - 0.9609 to 1.0221
+     - 0.3609 to 0.3763
+     - 13.05 to 16.20
+
+Of the pair's own 0.70 pJ at tt, the precharge half takes about 0.44 pJ, most of the rest being the StrongARM's full-swing nodes and the enables. The energy row is held at tt only; the ff figures are given for the datasheet, and the nominal die's balanced pair decides slowest there.
