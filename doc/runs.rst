@@ -1395,7 +1395,7 @@ Each read charges its word line from vrwl, which takes the charge from the refer
      - 4.95 to 5.42 ns
      - 43.7 ns
 
-The bias settles within about five reads, and later reads agree to 0.1 ns. With the 6 um wires the same bench gave a loss of 10.7 % at tt. The word lines draw 0.37 to 0.46 uA, so a loss under 10 % would need about 4.7 uA of reference at ss, 1.62 V, 0 C, about 0.1 pJ a bit more against an energy row at 0.88 pJ. The loss is left in place: the cells and the timing sink lose current alike, and the latest settled sae leaves 31.6 ns of the high half at the worst point. The mean drop at sae on the nominal die moved from the first read to the settled ones by 0.057 to 0.087 V at ss, 1.62 V, 0 C, 0.067 to 0.073 V at tt and 0.083 to 0.084 V at ff, 1.98 V, 85 C; why it grows at ss is not yet shown.
+The bias settles within about five reads, and later reads agree to 0.1 ns. With the 6 um wires the same bench gave a loss of 10.7 % at tt. The word lines draw 0.37 to 0.46 uA, so a loss under 10 % would need about 4.7 uA of reference at ss, 1.62 V, 0 C, about 0.1 pJ a bit more against an energy row at 0.88 pJ. The loss is left in place: the cells and the timing sink lose current alike, and the latest settled sae leaves 31.6 ns of the high half at the worst point. On the nominal die the mean drop at sae rose from the first read to the settled ones, from 0.057 to 0.087 V at ss, 1.62 V, 0 C, from 0.067 to 0.073 V at tt and from 0.083 to 0.084 V at ff, 1.98 V, 85 C. Why it grows at ss is not yet shown.
 
 The read bench after the wire change (``signoff sim signoff/wavid.toml read --corner C --samples 4``, and ``--samples 0`` for the nominal die):
 
