@@ -1434,3 +1434,12 @@ The read bench after the wire change (``signoff sim signoff/wavid.toml read --co
      - 13.05 to 16.20
 
 Of the pair's own 0.70 pJ at tt, the precharge half takes about 0.44 pJ, most of the rest being the StrongARM's full-swing nodes and the enables. The energy row is held at tt only; the ff figures are given for the datasheet, and the nominal die's balanced pair decides slowest there.
+
+Offset measured in place
+------------------------
+
+``benches/offset.sp`` reads row 0 of the pair fixture again and again in one transient, with every cell at one, and stops in each precharge half to set the next read. A bench current on rbl_a, from the word line's rise to its fall as a cell's would run, sets the differential at sae (about -0.15 mV/nA at tt). Two reads without current settle the bias, a forced read gives the current's gain, and then every trial read follows a read that the bench forces to one or to zero with about 100 mV. A search in current first widens its steps until the decisions bracket the trip point, then halves the bracket until it is under 0.2 mV at sae. ``offset_mv`` is rbl_a - rbl_b at sae (sae at 0.2 V, as in the pair bench) where the decision after a one flips, taken from a straight-line fit of the search's trials against current at the bracket's middle. A negative offset reads one with rbl_a below rbl_b. ``memory_mv`` is that trip point less the one after a zero, and ``cm_sae_v`` and ``drop_sae_v`` give the common mode at sae and its drop below vvdd. A run fails when a trial is still undecided at the end of its read, a forced read reads the other value, a bracket inverts, or the search needs more than 12 trials or 40 reads.
+
+ngspice sets no breakpoint for a pulse source that ``alter`` moves in a stopped transient, and a voltage-source pwl keeps its old next breakpoint, so the first version took a whole StrongARM decision in one 0.55 ns step. The bench places its step corners with current-source pwl sources, which register their next corner at the first breakpoint after the alter: up to 0.8 ns apart from the clock rise to 0.8 ns before sae, 0.1 ns apart across the sae edge and 0.4 ns apart to 4 ns after it. A first version that ended the trim current 0.5 ns before sae left the cells' own difference to act alone over the gap, and in tt sample 4 (-590 nA of trim) a sae 0.19 ns later than placed moved the differential by 3 mV, so the bits contradicted each other and the search ran out of trials.
+
+These checks were made on the layout before the drain equaliser (``signoff sim signoff/wavid.toml offset --corner C --samples 4``). Two extra reads after the search on tt samples 1 and 2 gave the expected bits: with trip points of -10.35 and -11.53 mV, reads at -7.31 and -8.56 mV gave one and reads at -13.42 and -14.58 mV gave zero. A copy with denser corners (0.4 ns apart, and 0.1 to 0.2 ns apart from 0.4 ns before sae to 4.4 ns after it, forced reads included) moved the trip point by 0.29 to 0.77 mV on five draws (ss samples 1 to 3, ff samples 1 and 2), more than the search's resolution, because at ss the decisions near the trip point take 3 to 9 ns, past the dense corners. Over the four draws at each corner the offset sigma was 7.22, 6.68 and 6.97 mV at tt, ss and ff with means of -5.27, -4.11 and -6.05 mV, in line with the probit fit of the earlier CI run's reads (about 6.5 mV and -4 to -6 mV), against 4 mV and no mean from the isolated bench, which stays as the block bench ``sense_offset``. A run took 79 to 117 s on a loaded machine.
