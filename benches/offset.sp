@@ -46,6 +46,11 @@ wavid sense offset in place: trim search of a bench current on rbl_a over reads 
 * its next corner at the first breakpoint after the alter
 ibench xpair.rbl_a 0 pwl(1 0 1.1 0 1.2 0 1.3 0)
 
+* thermometer, 1 V at 27 C and 1 mV/K, and the planned supply
+ithermometer 0 thermometer 1m
+rthermometer thermometer 0 1k tc1=1m
+.csparam plan_vdd={vdd}
+
 * step control
 * corners from the word line's rise to past the decision, so that neither the timing block's detector
 * nor the StrongARM can be stepped over
@@ -56,7 +61,7 @@ ianchor 0 clock_corners pulse(0 1u 50n 0.2n 0.2n 49.8n 100n)
 ranchor clock_corners 0 1meg
 
 .control
-save v(clk) v(vvdd) v(dout) v(rwl0) v(xpair.rbl_a) v(xpair.rbl_b) v(xpair.xcore.sae)
+save v(clk) v(vdd) v(thermometer) v(vvdd) v(dout) v(rwl0) v(xpair.rbl_a) v(xpair.rbl_b) v(xpair.xcore.sae)
 + v(xpair.xcore.xsense_win_a) v(xpair.xcore.xsense_win_b)
 
 * row 0 on every read
@@ -384,6 +389,14 @@ end
 
 * offset: rbl_a - rbl_b at sae where the decision after a one flips
 * a negative offset reads one with rbl_a below rbl_b by up to that much, a positive one needs rbl_a above
+* a run off its planned supply fails, and the temperature it ran at is printed
+let supply_v = mean(v(vdd))
+let temp_c = floor((27 + (v(thermometer)[0] - 1) / 1e-3) * 1000 + 0.5) / 1000
+if abs(supply_v - plan_vdd) > 1e-3
+  echo "Error: supply $&supply_v V, planned $&plan_vdd V"
+  let failed = 1
+end
+
 if failed = 0
   let offset_mv = trip_one * 1e3
   let offset_after_zero_mv = trip_zero * 1e3
@@ -401,6 +414,8 @@ if failed = 0
   echo "resolution_mv = $&resolution_mv"
   echo "reads = $&reads"
   echo "trial_drift_ns = $&trial_drift_ns"
+  echo "supply_v = $&supply_v"
+  echo "temp_c = $&temp_c"
 end
 .endc
 .end
