@@ -7,10 +7,10 @@ wavid column pair: one die read 16 times at the enrolment and at each supply and
 .csparam reverse={reverse}
 
 * settled bias at time zero
-* Each read charges a word line of about 70 fF from vrwl, which takes about 0.4 uA from the reference and
+* Each read charges a word line of about 70 fF from vrwl, which takes about 0.45 uA from the reference and
 * makes sae come later over the first five reads. This sink draws that current during the operating point
 * only, so that the first reads start near the settled bias.
-isettle vrwl 0 pwl(0 0.42u 0.5n 0.42u 1n 0)
+isettle vrwl 0 pwl(0 0.45u 0.5n 0.45u 1n 0)
 
 * thermometer, 1 V at 27 C and 1 mV/K
 ithermometer 0 thermometer 1m
@@ -64,7 +64,7 @@ echo "pass vdd temp clock_high re_high address_high probe_first_ns probe_last_ns
 * 4: 1.98 V, 85 C
 * Every pass sets its own temperature and every source that follows the supply, because ngspice keeps
 * the previous pass's settings otherwise. The .ic levels stay at the header's supply.
-let settle_ratio = 1.15
+let settle_ratio = 1.08
 let pass = 0
 let supply = 0
 let temperature = 0
@@ -103,9 +103,9 @@ while pass < 5
   alter @vraddr3[pulse]=[ $&address_low $&address_high 801n 0.2n 0.2n 799.8n 1600n ]
 
   * probe: the first read alone, with the fine window over 28.8 ns and no sharp window
-  * With the settling sink the latest sae came at most 1.10 times the first read's (ss, 1.62 V, 0 C),
-  * against 1.52 without it. Both windows reach settle_ratio times the first delay, and pair_post.py
-  * fails a read outside them.
+  * With the settling sink the latest sae came at most 1.03 times the first read's (ss, 1.62 V, 0 C,
+  * two draws), against 1.2 without it. Both windows reach settle_ratio times the first delay, and
+  * pair_post.py fails a read outside them.
   let index = 0
   foreach source vfine0 vfine1 vfine2 vfine3 vfine4 vfine5 vfine6 vfine7
     let fine_delay = (50 + index * 3.6) * 1e-9

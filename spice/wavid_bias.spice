@@ -8,8 +8,9 @@ xsleep_n sleep sleep_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xgate top sleep vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference resistor
-* about 740 kohm for about 1.5 uA at typical, so the replica runs near 0.75 uA per cell-equivalent stack
-xref top vrwl vss sky130_fd_pr__res_high_po w=0.35 l=740
+* about 460 kohm for about 2.4 uA at typical, so that the word lines' charge, about 0.45 uA, leaves the replica
+* 0.73 of its current or more at every corner, where the stacks stay in moderate inversion
+xref top vrwl vss sky130_fd_pr__res_high_po w=0.35 l=460
 
 * replica read stacks
 * 8 strings of 4 cell stacks act as two cell stacks, and 32 stacks average their threshold mismatch
