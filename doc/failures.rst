@@ -138,3 +138,8 @@ sae lost in a coarse step
 -------------------------
 
 A trial of the pair bench that ran its first six reads of each pass with steps of up to 5 ns lost sae in one read of two passes (tt, sample 2, at 1.62 V, 0 C and 1.98 V, 85 C), and every later read of the pass was measured against the next cycle's sae. A rerun with the timing nodes saved showed the cause. About 5 ns after the clock rose, in one accepted step of 1.7 ns, late_n fell from 1.63 to 0.11 V with ramp2 at -0.05 V, so rd_phase ended with the ramp at 0.58 V and sae never fired. late_n is held high only by its starved load while clk is high, and its hold device makes it a latch, whose other state the solver reached in one long step, as it did with the array's cells at reltol=3e-3. Every read of the pair bench now runs in the fine-step window from the clock rise, where steps stay under 0.5 ns.
+
+Sense delay spread from the word-line loss
+------------------------------------------
+
+With the word lines estimated at the drawn pitch (about 70 fF each), the 740 kohm reference lost 39 % of its current to them at ss, 1.62 V, 0 C once reads followed each other. Over 22 draws of the settle bench at ss (``signoff sim signoff/wavid.toml settle --corner ss --samples 32``, stopped after 22), the first read's sense delay had a sigma/mean of 0.129 and the settled one 0.157, above the 0.15 of the sense_spread row, while the reference current itself varied by 0.6 %. The spread grows as the stacks' settled current falls. That a lower current density raises the relative mismatch of the timing sink against the replica is the likely mechanism, and no run isolated it. The reference is now 460 kohm (about 2.4 uA at tt), the loss at ss 27 %, and the settled sigma/mean over 16 draws at ss 0.117. The read energy at tt rose from 0.877 to 0.955 pJ on the row's four draws. A 560 kohm trial gave 0.136 and 0.934 pJ.
