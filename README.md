@@ -115,9 +115,9 @@ The whole run ends inside the 75 minutes set for this stage and CI's 120, and ab
 | --- | --- |
 | `spice/` | one block a file, hand-written on nfet_01v8 and pfet_01v8 |
 | `rtl/wavid_seq.sv` | sequencer |
-| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, `pair_run.py` (the pair bench's command), `pair_fixture.inc`, the column pair and shared blocks that the pair and pattern benches read, and `crossings.toml`, the corners of `make crossings` |
+| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, `pair_fixture.inc` (the column pair and shared blocks that the pair, offset, settle and pattern benches read), `pair_steps.inc` (the pair bench's step windows), `offset_fit.py` (a probit fit of the offset from the pair bench's reads) and `crossings.toml`, the corners of `make crossings` |
 | `benches/blocks/` | block design benches, run by make and held to no row |
 | `layout/` | `wavid_core.py`, which draws the column-pair core (`make layout` writes `build/gds/wavid_core.gds`), and `plot_core.py`, which made `doc/wavid_core_layout.png` |
 | `signoff/` | `wavid.limits.toml` and `core.limits.toml` (locked), `wavid.toml` (cells, benches, faults), `core.toml` (the drawn core) and `pending` |
-| `tests/` | tests of the post scripts and of `benches/pair_run.py`; `tests/faults/` holds the planted faults |
+| `tests/` | tests of the post scripts and of `benches/offset_fit.py`; `tests/faults/` holds the planted faults |
 | `doc/` | design review, design failures and recorded runs |
