@@ -1443,3 +1443,12 @@ Offset measured in place
 ngspice sets no breakpoint for a pulse source that ``alter`` moves in a stopped transient, and a voltage-source pwl keeps its old next breakpoint, so the first version took a whole StrongARM decision in one 0.55 ns step. The bench places its step corners with current-source pwl sources, which register their next corner at the first breakpoint after the alter: up to 0.8 ns apart from the clock rise to 0.8 ns before sae, 0.1 ns apart across the sae edge and 0.4 ns apart to 4 ns after it. A first version that ended the trim current 0.5 ns before sae left the cells' own difference to act alone over the gap, and in tt sample 4 (-590 nA of trim) a sae 0.19 ns later than placed moved the differential by 3 mV, so the bits contradicted each other and the search ran out of trials.
 
 These checks were made on the layout before the drain equaliser (``signoff sim signoff/wavid.toml offset --corner C --samples 4``). Two extra reads after the search on tt samples 1 and 2 gave the expected bits: with trip points of -10.35 and -11.53 mV, reads at -7.31 and -8.56 mV gave one and reads at -13.42 and -14.58 mV gave zero. A copy with denser corners (0.4 ns apart, and 0.1 to 0.2 ns apart from 0.4 ns before sae to 4.4 ns after it, forced reads included) moved the trip point by 0.29 to 0.77 mV on five draws (ss samples 1 to 3, ff samples 1 and 2), more than the search's resolution, because at ss the decisions near the trip point take 3 to 9 ns, past the dense corners. Over the four draws at each corner the offset sigma was 7.22, 6.68 and 6.97 mV at tt, ss and ff with means of -5.27, -4.11 and -6.05 mV, in line with the probit fit of the earlier CI run's reads (about 6.5 mV and -4 to -6 mV), against 4 mV and no mean from the isolated bench, which stays as the block bench ``sense_offset``. A run took 79 to 117 s on a loaded machine.
+
+One run a die in the pair bench
+-------------------------------
+
+``benches/pair.sp`` reads one die at the corner's enrolment (1.8 V, 27 C) and at the four supply and temperature extremes in one ngspice process. Each pass sets ``option temp``, the supply and every source that follows it with ``alter``, runs the first read alone to place its two step windows with ``alter`` of the window sources (``benches/pair_steps.inc``), and then reads the 16 rows. A bench sink on vrwl draws the word lines' mean charge current (0.45 uA) during the operating point only, so that the first reads start near the settled bias (see the section on word-line loads above). ``pair_passes.txt`` records, for each pass, the mean of v(vdd), the high levels of the clock, re and address sources and the temperature read from a bench thermometer (1 mA into 1 kohm with tc1 = 1m), and ``benches/pair_post.py`` fails a run whose pass is 1 mV or 0.5 C off its plan. In a small deck the thermometer read 0.973, 1.000 and 1.058 V at 0, 27 and 85 C set by ``option temp``.
+
+The five-pass run was compared with single-pass runs of the same die. Each ``run.sp`` of ``signoff sim signoff/wavid.toml pair --corner ss,ff --samples 4 -j 4`` (commit d16b63d) was run again by hand in its folder, with signoff's spiceinit, reduced to the enrolment pass and to the pass at the header's point. In all 16 passes (samples 1 to 4 at ss and ff, enrolment and point) every bit, every rbl_a - rbl_b at sae and every sense delay equalled the five-pass run's to the printed digits.
+
+Without the settling sink, the latest sae of a pass came up to 1.52 times the first read's at ss, 1.62 V, 0 C with the 740 kohm reference, and windows that covered both took up to 6,400 time points a pass. With the sink and the 460 kohm reference the latest sae came at most 1.03 times the first read's over two draws at each of tt, ss and ff, and a pass takes 3,100 to 4,100 time points for its 16 reads. A trial that placed the windows from a probe of six reads with coarse steps lost sae in one read (``doc/failures.rst``), so the probe is the first read alone, in the fine window.
