@@ -175,7 +175,7 @@ With the core drawn and extracted, the design was read again from its netlists, 
    * - X4
      - The estimated wires assumed a 6 um pair while the drawn core is 34.4 um wide, and each read's word-line charge comes out of the reference current, so sae comes later over the first reads.
      - medium
-     - Wires follow the drawn pitch (0.172 fF/um for a met2 track between neighbours, from a Magic extraction): about 70 fF a word line. The loss is 18 to 39 % of the reference on the nominal die (39 % at ss, 1.62 V, 0 C), and is left in place because the drop at sae holds and the latest settled sae there, 16.3 ns, leaves 31.6 ns of the high half. Holding it under 10 % needs about 4.7 uA of reference, about 0.1 pJ a bit more. The pair bench starts each pass at the settled bias and fails a read whose sae falls outside its windows.
+     - Wires follow the drawn pitch (0.172 fF/um for a met2 track between neighbours, from a Magic extraction): about 70 fF a word line. With the 740 kohm reference the loss reached 39 % at ss, 1.62 V, 0 C and widened the sense delay's spread past the sense_spread row, so the reference is now 460 kohm (about 2.4 uA at tt). The loss of 12 to 26 % is left in place, because the drop at sae holds and the latest settled sae on the nominal die leaves 39.8 ns of the high half. Holding it under 10 % would need about 4.7 uA of reference at ss. The pair bench starts each pass at the settled bias, and it and the macro bench fail a read whose sae falls outside their windows.
      - ``benches/blocks/settle.sp`` at every corner and extreme; pair bench windows; read bench (energy row)
    * - X5
      - The input drains have no reset, so after a decision one starts the precharge near vss and the other a threshold below vvdd, and the next decision may lean on the last one. A reverse-order read changed 2 of 1,280 bits.

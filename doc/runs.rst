@@ -1305,7 +1305,7 @@ Word-line loads at the drawn pitch and the settling bias
 
 The estimated wires now follow the drawn pair pitch of 34.4 um. The figure per um comes from a Magic extraction (the kit's default extract style) of a 34.4 um met2 track between two grounded neighbours at the core's 0.6 um pitch: 5.92 fF, or 0.172 fF/um (0.081 fF/um for the track alone). The extracted core already carries 2.64 um of rwl0, 2.9 um each of pch_in and sae_in and 21.15 um of wwl, so the column pair adds the rest of its pitch. A word line seen from one pair is then 61 fF for the other seven pairs (14 M8 gates at 1.4 fF and 7 x 34.4 um) and about 70 fF in all, against 28 fF before. pch_in and sae_in carry 55.4 fF for the other pairs, wr_phase 69.4 fF and wwl 1.02 pF. The write bench at ss with the heavier wwl raised it in 1.33 ns and wrote all 16 cells, and the readpath bench at ss gave a word-line rise of 1.10 ns and a vrwl dip of 3.0 %. core_cycle at ss moved from 52.41 to 52.44 ns.
 
-Each read charges its word line from vrwl, which takes the charge from the reference current, so the replica, the cells and the timing sink run below their static current once reads follow each other. ``benches/blocks/settle.sp`` reads 24 rows of the pair fixture with every cell at one on the nominal die (steps of at most 0.5 ns) and compares the first read with the settled ones (``signoff sim signoff/wavid.toml settle --corner C --samples 0``, with ``--at vdd=1.62,1.98 --at temp=0,85`` for the extremes). The loss is one minus the settled replica current over the static one. sae is the clock rise to sae at 0.2 V, and the room is what is left of the 50 ns high half after the StrongARM outputs split by half the supply.
+Each read charges its word line from vrwl, which takes the charge from the reference current, so the replica, the cells and the timing sink run below their static current once reads follow each other. ``benches/blocks/settle.sp`` reads 24 rows of the pair fixture with every cell at one on the nominal die (steps of at most 0.5 ns) and compares the first read with the settled ones (``signoff sim signoff/wavid.toml settle --corner C --samples 0``, with ``--at vdd=1.62,1.98 --at temp=0,85`` for the extremes). The loss is one minus the settled replica current over the static one. sae is the clock rise to sae at 0.2 V, and the room is what is left of the 50 ns high half after the StrongARM outputs split by half the supply. The table is for the 460 kohm reference.
 
 .. list-table::
    :header-rows: 1
@@ -1317,85 +1317,85 @@ Each read charges its word line from vrwl, which takes the charge from the refer
      - sae, first to settled
      - Room left
    * - tt, 1.8 V, 27 C
-     - 0.662 to 0.652 V
-     - 1.52 uA
-     - 27.1 %
-     - 6.90 to 8.29 ns
-     - 40.4 ns
+     - 0.690 to 0.685 V
+     - 2.37 uA
+     - 18.1 %
+     - 4.29 to 4.75 ns
+     - 44.4 ns
    * - tt, 1.62 V, 0 C
-     - 0.670 to 0.659 V
-     - 1.29 uA
-     - 32.2 %
-     - 8.18 to 10.52 ns
-     - 36.7 ns
+     - 0.695 to 0.690 V
+     - 2.00 uA
+     - 21.6 %
+     - 5.67 to 6.00 ns
+     - 42.8 ns
    * - tt, 1.62 V, 85 C
-     - 0.616 to 0.602 V
-     - 1.30 uA
-     - 28.8 %
-     - 7.56 to 9.77 ns
-     - 38.1 ns
+     - 0.646 to 0.639 V
+     - 2.01 uA
+     - 19.6 %
+     - 5.11 to 5.72 ns
+     - 42.9 ns
    * - tt, 1.98 V, 0 C
-     - 0.688 to 0.680 V
-     - 1.75 uA
-     - 24.6 %
-     - 6.30 to 7.43 ns
-     - 41.6 ns
+     - 0.715 to 0.712 V
+     - 2.74 uA
+     - 16.4 %
+     - 3.73 to 4.07 ns
+     - 45.2 ns
    * - tt, 1.98 V, 85 C
-     - 0.636 to 0.627 V
-     - 1.74 uA
-     - 22.7 %
-     - 6.60 to 7.81 ns
-     - 41.1 ns
+     - 0.669 to 0.664 V
+     - 2.72 uA
+     - 15.4 %
+     - 3.94 to 4.57 ns
+     - 44.6 ns
    * - ss, 1.62 V, 0 C
-     - 0.710 to 0.693 V
-     - 1.12 uA
-     - 39.0 %
-     - 11.10 to 16.27 ns
-     - 31.6 ns
+     - 0.735 to 0.726 V
+     - 1.73 uA
+     - 26.2 %
+     - 7.76 to 8.86 ns
+     - 39.8 ns
    * - ss, 1.62 V, 85 C
-     - 0.655 to 0.635 V
-     - 1.13 uA
-     - 35.0 %
-     - 10.34 to 14.53 ns
-     - 33.3 ns
+     - 0.685 to 0.674 V
+     - 1.75 uA
+     - 23.9 %
+     - 7.32 to 8.35 ns
+     - 40.1 ns
    * - ss, 1.98 V, 0 C
-     - 0.728 to 0.717 V
-     - 1.54 uA
-     - 29.7 %
-     - 8.35 to 10.64 ns
-     - 38.3 ns
+     - 0.755 to 0.750 V
+     - 2.41 uA
+     - 19.8 %
+     - 5.14 to 5.70 ns
+     - 43.6 ns
    * - ss, 1.98 V, 85 C
-     - 0.675 to 0.662 V
-     - 1.54 uA
-     - 27.3 %
-     - 8.67 to 10.97 ns
-     - 37.8 ns
+     - 0.708 to 0.701 V
+     - 2.39 uA
+     - 18.4 %
+     - 5.42 to 6.18 ns
+     - 42.9 ns
    * - ff, 1.62 V, 0 C
-     - 0.634 to 0.627 V
-     - 1.52 uA
-     - 25.8 %
-     - 5.70 to 6.85 ns
-     - 40.9 ns
+     - 0.659 to 0.656 V
+     - 2.35 uA
+     - 17.3 %
+     - 4.26 to 3.96 ns
+     - 44.9 ns
    * - ff, 1.62 V, 85 C
-     - 0.581 to 0.572 V
-     - 1.53 uA
-     - 23.3 %
-     - 5.62 to 6.53 ns
-     - 41.8 ns
+     - 0.611 to 0.607 V
+     - 2.36 uA
+     - 15.8 %
+     - 3.84 to 3.92 ns
+     - 44.8 ns
    * - ff, 1.98 V, 0 C
-     - 0.651 to 0.647 V
-     - 2.05 uA
-     - 20.0 %
-     - 4.67 to 5.13 ns
-     - 44.0 ns
+     - 0.679 to 0.677 V
+     - 3.19 uA
+     - 13.1 %
+     - 3.07 to 3.34 ns
+     - 46.0 ns
    * - ff, 1.98 V, 85 C
-     - 0.600 to 0.594 V
-     - 2.03 uA
-     - 18.2 %
-     - 4.95 to 5.42 ns
-     - 43.7 ns
+     - 0.633 to 0.630 V
+     - 3.17 uA
+     - 12.4 %
+     - 2.80 to 3.07 ns
+     - 46.2 ns
 
-The bias settles within about five reads, and later reads agree to 0.1 ns. With the 6 um wires the same bench gave a loss of 10.7 % at tt. The word lines draw 0.37 to 0.46 uA, so a loss under 10 % would need about 4.7 uA of reference at ss, 1.62 V, 0 C, about 0.1 pJ a bit more against an energy row at 0.88 pJ. The loss is left in place: the cells and the timing sink lose current alike, and the latest settled sae leaves 31.6 ns of the high half at the worst point. On the nominal die the mean drop at sae rose from the first read to the settled ones, from 0.057 to 0.087 V at ss, 1.62 V, 0 C, from 0.067 to 0.073 V at tt and from 0.083 to 0.084 V at ff, 1.98 V, 85 C. Why it grows at ss is not yet shown.
+The bias settles within about five reads, and later reads agree to 0.1 ns. With the 740 kohm reference that the design had before, the loss was 18.2 to 39.0 % (39.0 % at ss, 1.62 V, 0 C, where sae moved from 11.10 to 16.27 ns), and 10.7 % at tt with the 6 um wires. The word lines draw 0.37 to 0.46 uA, so a loss under 10 % everywhere would need about 4.7 uA of reference at ss, 1.62 V, 0 C. The loss is left at 12 to 26 %: the cells and the timing sink lose current alike, so the drop at sae holds, and the latest settled sae leaves 39.8 ns of the high half at the worst point. The 740 kohm reference was dropped because its loss widened the sense delay's spread (``doc/failures.rst``). On the nominal die with 740 kohm the mean drop at sae rose from the first read to the settled ones, from 0.057 to 0.087 V at ss, 1.62 V, 0 C, from 0.067 to 0.073 V at tt and from 0.083 to 0.084 V at ff, 1.98 V, 85 C. Why it grows at ss is not yet shown.
 
 The read bench after the wire change (``signoff sim signoff/wavid.toml read --corner C --samples 4``, and ``--samples 0`` for the nominal die):
 
