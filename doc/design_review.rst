@@ -200,8 +200,8 @@ With the core drawn and extracted, the design was read again from its netlists, 
    * - Y4
      - A pass that sets no temperature keeps the previous pass's, and nothing checked where a pass ran.
      - medium
-     - Every pass sets its own temperature and every supply-dependent source. A bench thermometer (1 mA into a resistor with tc1 = 1m) gives the temperature each pass ran at, and the post script fails a run whose measured supply, source levels or temperature differ from the pass's plan.
-     - pair bench (``pair_passes.txt``, ``vdd_*`` and ``temp_*``)
+     - Every pass sets its own temperature and every supply-dependent source. A bench thermometer (1 mA into a resistor with tc1 = 1m) gives the temperature each pass ran at, and the post script fails a run whose measured supply, source levels or temperature differ from the pass's plan. The offset bench runs at the header's point alone, fails a run whose supply differs from it and prints the temperature it ran at.
+     - pair bench (``pair_passes.txt``, ``vdd_*`` and ``temp_*``); offset bench (``supply_v``, ``temp_c``)
 
 Budgets against the design
 --------------------------
