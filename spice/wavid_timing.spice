@@ -74,7 +74,7 @@ xsae_nn sae_in sae_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xcharge2 feed2 iref_timing vvdd vvdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswitch2 ramp2 sae_n feed2 vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclear2 ramp2 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* rd_phase closes 1 to 5 ns after sae over the corners
+* rd_phase closes with sae at ff and up to 1.5 ns after it at ss on the nominal die (readpath bench)
 xramp2 ramp2 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
 * word line close detector
