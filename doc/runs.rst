@@ -1452,3 +1452,8 @@ One run a die in the pair bench
 The five-pass run was compared with single-pass runs of the same die. Each ``run.sp`` of ``signoff sim signoff/wavid.toml pair --corner ss,ff --samples 4 -j 4`` (commit d16b63d) was run again by hand in its folder, with signoff's spiceinit, reduced to the enrolment pass and to the pass at the header's point. In all 16 passes (samples 1 to 4 at ss and ff, enrolment and point) every bit, every rbl_a - rbl_b at sae and every sense delay equalled the five-pass run's to the printed digits.
 
 Without the settling sink, the latest sae of a pass came up to 1.52 times the first read's at ss, 1.62 V, 0 C with the 740 kohm reference, and windows that covered both took up to 6,400 time points a pass. With the sink and the 460 kohm reference the latest sae came at most 1.03 times the first read's over two draws at each of tt, ss and ff, and a pass takes 3,100 to 4,100 time points for its 16 reads. A trial that placed the windows from a probe of six reads with coarse steps lost sae in one read (``doc/failures.rst``), so the probe is the first read alone, in the fine window.
+
+StrongARM memory
+----------------
+
+After a decision one input drain of the StrongARM sits near vss and the other a threshold below vvdd, and before the drain equaliser only the latch devices brought them back during the precharge half. A hand deck of the sense amplifier alone on the nominal tt die (its enable, 9 fF bitlines behind 100 kohm at vdd - 0.25 V, sae high for 35 ns of each 100 ns, a first read forced by +40 or -40 mV and a bisection on the second read's input to 2.5 uV) gave a trip point of -0.053 mV after a one and +0.053 mV after a zero without the equaliser, with the drains 0.095 mV apart 1 ns before the second sae. With the equaliser the drains were equal to the printed digits and the two trip points -0.0016 and +0.0009 mV apart. That deck was not committed, and it holds none of the array's line capacitance or kickback, so the figures in place come from the offset bench's ``memory_mv``.
