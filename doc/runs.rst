@@ -1456,4 +1456,4 @@ Without the settling sink, the latest sae of a pass came up to 1.52 times the fi
 StrongARM memory
 ----------------
 
-After a decision one input drain of the StrongARM sits near vss and the other a threshold below vvdd, and before the drain equaliser only the latch devices brought them back during the precharge half. A hand deck of the sense amplifier alone on the nominal tt die (its enable, 9 fF bitlines behind 100 kohm at vdd - 0.25 V, sae high for 35 ns of each 100 ns, a first read forced by +40 or -40 mV and a bisection on the second read's input to 2.5 uV) gave a trip point of -0.053 mV after a one and +0.053 mV after a zero without the equaliser, with the drains 0.095 mV apart 1 ns before the second sae. With the equaliser the drains were equal to the printed digits and the two trip points -0.0016 and +0.0009 mV apart. That deck was not committed, and it holds none of the array's line capacitance or kickback, so the figures in place come from the offset bench's ``memory_mv``.
+After a decision one input drain of the StrongARM sits near vss and the other a threshold below vvdd, and before the drain equaliser only the latch devices brought them back during the precharge half. A hand deck of the sense amplifier alone on the nominal tt die (its enable, 9 fF bitlines behind 100 kohm at vdd - 0.25 V, sae high for 35 ns of each 100 ns, a first read forced by +40 or -40 mV and a bisection on the second read's input to 2.5 uV) gave a trip point of -0.053 mV after a one and +0.053 mV after a zero without the equaliser, with the drains 0.095 mV apart 1 ns before the second sae. With the equaliser the drains were equal to the printed digits, and the trip points after a one and after a zero were +0.0016 and -0.0009 mV, about the bisection's resolution apart. That deck was not committed, and it holds none of the array's line capacitance or kickback, so the figures in place come from the offset bench's ``memory_mv``.
