@@ -161,12 +161,12 @@ With the core drawn and extracted, the design was read again from its netlists, 
      - The pair bench kept each simulated pass in a store beside the run folders, so a run at one point printed figures from an enrolment pass that another run had simulated.
      - high
      - One run a die. The pair deck reads its die at the enrolment (1.8 V, 27 C) and at the four supply and temperature extremes in one ngspice process, moving between passes with ``option temp`` and ``alter`` of every supply-dependent source and placing its windows with ``alter``. The lock has a bit error rate row for each extreme.
-     - pair bench (ber_1v62_0c to ber_1v98_85c); @X1RUN@
+     - pair bench (ber_1v62_0c to ber_1v98_85c); four draws at ss and ff equal to single-pass runs (``doc/runs.rst``); clean-clone CI run of 860a583, 78 minutes 40 seconds
    * - X2
      - The offset bench held the sense amplifier alone with its inputs behind 100 kohm at vdd - 0.4 V, while in the array the input channels pull both bitlines down by about 0.55 V at sae and the line capacitance, precharge release, lift and kickback set the decision. A fit of the pair reads gave about 6.5 mV of offset and a mean of -4 to -6 mV, against the bench's 4 mV and no mean.
      - high
      - The offset bench reads the drawn core in place: the pair fixture's bias, timing, decoder and column pair, row 0's word line open, and a bench current on rbl_a during the read window, trimmed until the decision flips. ``offset_mv`` is rbl_a - rbl_b at sae there, with the common mode at sae beside it. The old bench stays as the block bench ``sense_offset``.
-     - offset_sigma rows; goal sense_ratio; the pair bench's ``against_sign``; @X2RUN@
+     - offset_sigma rows; goal sense_ratio; the pair bench's ``against_sign``; clean-clone CI run of 860a583: 7.94, 8.08 and 7.66 mV at tt, ss and ff, with 8 of 96 searches ending without a trip point (``signoff/pending``)
    * - X3
      - Model parameters from a separate stack bench belong to another die, and parameters taken from the read itself make the agreement tautological.
      - high

@@ -26,30 +26,28 @@ The read word line does not rise to the supply. Its high level (vrwl) is the gat
 
 ## Results
 
-The real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`), and every bench that holds the core (pair, read, sleep, macro) simulates the netlist that Magic extracts from it (capacitance only) with the schematics of the other blocks: the header, bias, timing, decoder, word-line and write drivers and the cells of rows 1 to 15. The offset, stack and sense_hold benches hold the sense amplifier, the cell and the bias as schematics. signoff labels every row of `signoff/wavid.toml` "on the schematic", because those blocks have no layout. "CI clone run" is a whole `bash .ci/run` in a fresh clone of this repository, of commit e0a29b1, which took 60 minutes 38 seconds on 8 cores; the runs of 5431d98 and edd0d8b before it (72 minutes 11 seconds and 64 minutes 11 seconds) printed the same figures (`doc/runs.rst`). Seeds are signoff's fixed sample numbers.
+The real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`), and every bench that holds the core (pair, offset, read, sleep, macro) simulates the netlist that Magic extracts from it (capacitance only) with the schematics of the other blocks. signoff labels every row of `signoff/wavid.toml` "on the schematic", because those blocks have no layout. "CI clone run" is a whole `bash .ci/run` in a fresh clone of commit 860a583, which took 78 minutes 40 seconds on 8 cores and ended with signoff's goals check failing (see below). Seeds are signoff's fixed sample numbers. The pair bench reads each die at the enrolment (1.8 V, 27 C) and at the four supply and temperature extremes in one run.
 
 | Row | Limit | Figure | Run | Netlist | Status |
 | --- | --- | --- | --- | --- | --- |
-| function_tt: wrong pattern bits, unresolved key bits, word-line faults, sign errors and cell changes at tt | 0 | 0 and 0 (seeds 1 and 2) | CI clone run, macro, tt, 2 samples | extracted core | met |
-| function: the same at every corner | 0 | 0 in all six runs (tt, ss, ff, seeds 1 and 2); a seed's keys differ by at most 2 of 128 bits between corners | CI clone run, macro | extracted core | met |
-| ber: raw bit error rate against the corner's enrolment, every corner and extreme | 10 % | 0 to 1.37 % (worst ff, 1.62 V, 85 C) | CI clone run, pair, 32 draws a point | extracted core | met |
-| ber_stretch | 6 % | as above | CI clone run | extracted core | met (stretch) |
-| ones: fraction of ones at tt | 0.40 to 0.60 | 0.523 | CI clone run, pair, 32 draws | extracted core | met |
-| energy: read energy per bit at tt | 1 pJ | 0.859 to 0.866 pJ | CI clone run, read, 4 samples | extracted core | met |
-| sleep: macro current with the header off, ff, 1.98 V, 85 C | 150 nA | 14.0 nA | CI clone run, sleep | extracted core | met |
-| cycle: one read cycle at ss, 1.62 V, 0 C | 200 ns | 12.2 to 14.9 ns | CI clone run, read, 4 samples | extracted core | met |
-| hd, response, agree | | not built | | | open |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | | open |
-| cell_sigma (stretch): RMS cell differential at sae | | 118.8, 141.9, 103.1 mV at tt, ss, ff | CI clone run, pair, 32 draws | extracted core | printed |
-| offset_sigma (stretch): StrongARM offset sigma | | 4.15, 4.05, 3.96 mV at tt, ss, ff | CI clone run, offset, 32 draws | schematic | printed |
-| sense_ratio (goal): cell differential over offset | at least 3 | 26.0 (ff) | CI clone run | extracted core over schematic sense amplifier | met |
-| core_cycle: one read cycle of the drawn core alone at ss, 1.62 V, 0 C | 200 ns | 52.4 ns, with sae set by the bench 30 ns after the word line (area 1688 um2) | CI clone run, `signoff/core.toml`, core | extracted core | met |
-| latch_hold (own): output bit lost between reads | 0 | 0 at tt, ss, ff | CI clone run, sense_hold | schematic | met |
-| read_current (own): read stack current at vrwl, nominal die | at least 200 nA | 1254, 858, 1766 nA at tt, ss, ff | CI clone run, stack | schematic | met |
-| read_spread (own): ln-sigma of one stack's read current | at most 0.6 | 0.45, 0.51, 0.38 at tt, ss, ff | CI clone run, stack, 32 draws | schematic | met |
-| sense_spread (own): sigma/mean of the sense delay | at most 0.15 | 0.113, 0.128, 0.094 at tt, ss, ff | CI clone run, pair, 32 draws | extracted core | met |
+| function_tt, function: macro errors at tt, and at tt, ss, ff | 0 | 0 in all six runs (seeds 1 and 2) | CI clone run, macro | extracted core | met |
+| ber_1v62_0c, ber_1v62_85c, ber_1v98_0c, ber_1v98_85c | 10 % | 0.59, 0.59, 0.20, 0.39 % at worst (means over 32 draws, every corner) | CI clone run, pair | extracted core | met |
+| ber_stretch rows | 6 % | as above | CI clone run | extracted core | met (stretch) |
+| ones at tt | 0.40 to 0.60 | 0.496 | CI clone run, pair | extracted core | met |
+| energy at tt | 1 pJ | 0.941 to 0.955 pJ (0.999 pJ on the nominal die, 1.47 to 1.50 pJ at ff with mismatch, outside CI) | CI clone run, read, 4 samples | extracted core | met |
+| sleep at ff | 150 nA | 14.0 nA | CI clone run, sleep | extracted core | met |
+| cycle at ss | 200 ns | 13 to 16 ns | CI clone run, read | extracted core | met |
+| core_cycle (drawn core alone, ss) | 200 ns | 52.4 ns, area 1688 um2 | CI clone run, `signoff/core.toml` | extracted core | met |
+| cell_sigma (stretch) | | 89.9, 98.9, 76.2 mV at tt, ss, ff | CI clone run, pair | extracted core | printed |
+| offset_sigma (stretch), in place | | 7.94 (28 of 32 runs), 8.08 (32), 7.66 (29) mV at tt, ss, ff | CI clone run, offset | extracted core | printed |
+| sense_ratio (goal) | at least 3 | no figure: 8 of 96 offset searches ended without a trip point. Over the others 11.3, 12.2, 9.9 | CI clone run | extracted core | pending |
+| latch_hold (own) | 0 | 0 | CI clone run, sense_hold | schematic | met |
+| read_current (own) | at least 200 nA | 1922, 1319, 2701 nA at tt, ss, ff | stack | schematic | met |
+| read_spread (own) | at most 0.6 | 0.41, 0.46, 0.34 at tt, ss, ff | stack, 32 draws | schematic | met |
+| sense_spread (own) | at most 0.15 | 0.088, 0.103, 0.074 at tt, ss, ff | CI clone run, pair | extracted core | met |
+| hd, response, agree, logic rows | | not built | | | open |
 
-`signoff/pending` lists every open row with its reason: the real-number model, the sequencer's own checks and flow, and the two planted faults that wait for the model and the logic. The header fault (the header gate driver on vvdd) is caught by the sleep row, and the layout fault in `signoff/core.toml` (the via at the foot of the rbl_b riser left out) by LVS. On the extracted core the mean bitline drop at sae is 0.165 V at ss, 1.62 V, 0 C and 0.098 to 0.208 V over every point, against 0.263 V at ss on the schematic core, and at most 23 of a point's 512 reads went against the sign of the bitline differential at sae, none with more than 14.1 mV (3.4 offset sigmas) between the bitlines (`doc/runs.rst`). Outside CI, the pattern case (one cell of each pair on, the other off, no write) read 0 wrong of 512 bits at each of tt, ss and ff on the schematic core, with the weakest on-cell 13 to 20 offset sigmas clear (`doc/runs.rst`). `make crossings` runs every block bench once at seven crossings of process, supply, temperature and passives that the locked corners leave out (about 16 minutes on two cores), and no row was missed there.
+The cell differential over the in-place offset at each point, with the offset at the extremes taken from a probit fit of the pair bench's own reads there (`benches/offset_fit.py` over 512 reads a point, CI clone run), is 10.1 to 13.0 at tt, 11.7 to 13.9 at ss and 9.2 to 12.1 at ff. It falls under 10 at ff, 1.62 V, 85 C (9.2 by the fit, 8.2 against the in-place offset of ff's own point), at ff, 1.98 V, 85 C (9.9 in place) and at tt, 1.62 V, 85 C (9.1 against tt's in-place offset, 10.1 by the fit). At the corners' own points the fit gives 7.47, 8.32 and 6.47 mV of sigma against the in-place 7.94, 8.08 and 7.66 mV. The in-place offset mean is 0.02, 0.15 and 0.67 mV, and memory_mv has an RMS of 1.21, 0.33 and 0.30 mV at tt, ss and ff (up to 5.3 mV on one tt draw), so the aim of a tenth of the offset sigma is met at ss and ff only. Up to 17 of a point's 512 reads went against the sign of the bitline differential at sae, none by more than 14.0 mV, and the highest bitline level was 2.155 V, above the kit's 1.95 V model range. The reverse-order read of 32 draws at tt was started outside CI and is not recorded yet.
 
 ## Ports
 
