@@ -36,7 +36,7 @@ The real-number model is not built. The column-pair core is drawn (`layout/wavid
 | ones at tt | 0.40 to 0.60 | 0.496 | CI clone run, pair | extracted core | met |
 | energy at tt | 1 pJ | 0.941 to 0.955 pJ (0.999 pJ on the nominal die, 1.47 to 1.50 pJ at ff with mismatch, outside CI) | CI clone run, read, 4 samples | extracted core | met |
 | sleep at ff | 150 nA | 14.0 nA | CI clone run, sleep | extracted core | met |
-| cycle at ss | 200 ns | 13 to 16 ns | CI clone run, read | extracted core | met |
+| cycle at ss | 200 ns | 10.5 to 12.6 ns | CI clone run, read, 4 samples | extracted core | met |
 | core_cycle (drawn core alone, ss) | 200 ns | 52.4 ns, area 1688 um2 | CI clone run, `signoff/core.toml` | extracted core | met |
 | cell_sigma (stretch) | | 89.9, 98.9, 76.2 mV at tt, ss, ff | CI clone run, pair | extracted core | printed |
 | offset_sigma (stretch), in place | | 7.94 (28 of 32 runs), 8.08 (32), 7.66 (29) mV at tt, ss, ff | CI clone run, offset | extracted core | printed |
