@@ -1397,7 +1397,7 @@ Each read charges its word line from vrwl, which takes the charge from the refer
 
 The bias settles within about five reads, and later reads agree to 0.1 ns. With the 740 kohm reference that the design had before, the loss was 18.2 to 39.0 % (39.0 % at ss, 1.62 V, 0 C, where sae moved from 11.10 to 16.27 ns), and 10.7 % at tt with the 6 um wires. The word lines draw 0.37 to 0.46 uA, so a loss under 10 % everywhere would need about 4.7 uA of reference at ss, 1.62 V, 0 C. The loss is left at 12 to 26 %: the cells and the timing sink lose current alike, so the drop at sae holds, and the latest settled sae leaves 39.8 ns of the high half at the worst point. The 740 kohm reference was dropped because its loss widened the sense delay's spread (``doc/failures.rst``). On the nominal die with 740 kohm the mean drop at sae rose from the first read to the settled ones, from 0.057 to 0.087 V at ss, 1.62 V, 0 C, from 0.067 to 0.073 V at tt and from 0.083 to 0.084 V at ff, 1.98 V, 85 C. Why it grows at ss is not yet shown.
 
-The read bench after the wire change (``signoff sim signoff/wavid.toml read --corner C --samples 4``, and ``--samples 0`` for the nominal die):
+The read bench after the wire change, with the 740 kohm reference (``signoff sim signoff/wavid.toml read --corner C --samples 4``, and ``--samples 0`` for the nominal die). With the 460 kohm reference the CI clone run of 860a583 gave 0.941 to 0.955 pJ at tt and cycles of 10.5 to 12.6 ns at ss, and runs outside CI gave 0.999 pJ on the nominal tt die, 1.579 pJ on the nominal ff die and 1.467 to 1.501 pJ at ff with mismatch:
 
 .. list-table::
    :header-rows: 1
