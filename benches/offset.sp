@@ -54,7 +54,66 @@ rthermometer thermometer 0 1k tc1=1m
 * step control
 * corners from the word line's rise to past the decision, so that neither the timing block's detector
 * nor the StrongARM can be stepped over
-istep 0 step_corners pwl(1 0 1.1 0)
+* one source a corner, each carrying no current: a pwl source registers its next corner only when a time
+* point lands on its last one, and one time point 0.19 ps short of a corner ended the chain of a single
+* many-corner source for the rest of the read (ff, draw 23, read 1), while a source whose first corner
+* is still ahead registers it again at every breakpoint
+istep0 0 step_corners pwl(1 0 1.1 0)
+istep1 0 step_corners pwl(1 0 1.1 0)
+istep2 0 step_corners pwl(1 0 1.1 0)
+istep3 0 step_corners pwl(1 0 1.1 0)
+istep4 0 step_corners pwl(1 0 1.1 0)
+istep5 0 step_corners pwl(1 0 1.1 0)
+istep6 0 step_corners pwl(1 0 1.1 0)
+istep7 0 step_corners pwl(1 0 1.1 0)
+istep8 0 step_corners pwl(1 0 1.1 0)
+istep9 0 step_corners pwl(1 0 1.1 0)
+istep10 0 step_corners pwl(1 0 1.1 0)
+istep11 0 step_corners pwl(1 0 1.1 0)
+istep12 0 step_corners pwl(1 0 1.1 0)
+istep13 0 step_corners pwl(1 0 1.1 0)
+istep14 0 step_corners pwl(1 0 1.1 0)
+istep15 0 step_corners pwl(1 0 1.1 0)
+istep16 0 step_corners pwl(1 0 1.1 0)
+istep17 0 step_corners pwl(1 0 1.1 0)
+istep18 0 step_corners pwl(1 0 1.1 0)
+istep19 0 step_corners pwl(1 0 1.1 0)
+istep20 0 step_corners pwl(1 0 1.1 0)
+istep21 0 step_corners pwl(1 0 1.1 0)
+istep22 0 step_corners pwl(1 0 1.1 0)
+istep23 0 step_corners pwl(1 0 1.1 0)
+istep24 0 step_corners pwl(1 0 1.1 0)
+istep25 0 step_corners pwl(1 0 1.1 0)
+istep26 0 step_corners pwl(1 0 1.1 0)
+istep27 0 step_corners pwl(1 0 1.1 0)
+istep28 0 step_corners pwl(1 0 1.1 0)
+istep29 0 step_corners pwl(1 0 1.1 0)
+istep30 0 step_corners pwl(1 0 1.1 0)
+istep31 0 step_corners pwl(1 0 1.1 0)
+istep32 0 step_corners pwl(1 0 1.1 0)
+istep33 0 step_corners pwl(1 0 1.1 0)
+istep34 0 step_corners pwl(1 0 1.1 0)
+istep35 0 step_corners pwl(1 0 1.1 0)
+istep36 0 step_corners pwl(1 0 1.1 0)
+istep37 0 step_corners pwl(1 0 1.1 0)
+istep38 0 step_corners pwl(1 0 1.1 0)
+istep39 0 step_corners pwl(1 0 1.1 0)
+istep40 0 step_corners pwl(1 0 1.1 0)
+istep41 0 step_corners pwl(1 0 1.1 0)
+istep42 0 step_corners pwl(1 0 1.1 0)
+istep43 0 step_corners pwl(1 0 1.1 0)
+istep44 0 step_corners pwl(1 0 1.1 0)
+istep45 0 step_corners pwl(1 0 1.1 0)
+istep46 0 step_corners pwl(1 0 1.1 0)
+istep47 0 step_corners pwl(1 0 1.1 0)
+istep48 0 step_corners pwl(1 0 1.1 0)
+istep49 0 step_corners pwl(1 0 1.1 0)
+istep50 0 step_corners pwl(1 0 1.1 0)
+istep51 0 step_corners pwl(1 0 1.1 0)
+istep52 0 step_corners pwl(1 0 1.1 0)
+istep53 0 step_corners pwl(1 0 1.1 0)
+istep54 0 step_corners pwl(1 0 1.1 0)
+istep55 0 step_corners pwl(1 0 1.1 0)
 rstep step_corners 0 1meg
 * corners on the clock's, so that the pwl corners above are registered in every read
 ianchor 0 clock_corners pulse(0 1u 50n 0.2n 0.2n 49.8n 100n)
@@ -82,14 +141,20 @@ let read = 0
 let kind = 0
 let bench_current = 0
 let settle_reads = 2
-* a run that needs more reads fails
-let last_read = 40
+* a run that needs more reads fails; two searches of up to 12 trials, each after a forced read, and
+* up to 3 repeated forced reads fit in it
+let last_read = 56
 * leads from the clock rise, guessed for read 0 and then taken from each read
 let rwl_lead = 0.9e-9
 let sense_lead = 16e-9
 let rwl_fall_lead = 20e-9
-* corners up to 0.8 ns apart until 0.8 ns before sae, then these, from sae
-let coarse_spacing = 0.8e-9
+* corners up to 0.4 ns apart from the clock rise to 0.4 ns before sae, then these, from sae
+* with corners 0.8 ns apart and a 1.2 ns gap before the first fine one, ngspice took a 0.7 ns step
+* while the sense delay's detector began to switch, and in the 0.23 ns step after it the detector and
+* the word-line close latch both fell, so sae came 1 ns early with the word line already closing (ff,
+* draw 23, read 1); with the step held to 0.4 ns or less the read's sae moved by under 0.02 ns
+let coarse_spacing = 0.4e-9
+let step_sources = 56
 * a settle or trial read gets dense corners across the sae edge, where rbl_a - rbl_b is read, and a
 * forced read, whose decision is far from its trip point, a few
 compose fine_offsets values 0 0.25e-9 0.35e-9 0.45e-9 0.55e-9 0.8e-9 1.2e-9 1.6e-9 2.0e-9 2.4e-9 2.8e-9 3.2e-9 3.6e-9 4.0e-9
@@ -116,8 +181,14 @@ let tolerance_dv = 0.2e-3
 let force_dv = 0.1
 * regeneration time constant of the distance estimate
 let tau = 0.2e-9
-* dv per A of bench current, guessed until the first forced read
+* dv per A of bench current, guessed for the first forced read from the settle read's sense delay,
+* since the bitline integrates the current until sae (1.5e5 V/A at 5.9 ns), then taken from each forced
+* read
 let gain = -1.5e5
+let gain_per_second = -1.5e5 / 5.9e-9
+* a forced read that reads the other value is repeated with the gain that it showed, this many times
+let max_retries = 3
+let retries = 0
 let settle_dv = 0
 let target_current = 0
 let step_current = 0
@@ -154,30 +225,50 @@ while done = 0
   if kind = 3
     let offsets = forced_offsets
   end
-  let coarse_count = ceil((sense_lead - 1.2e-9) / coarse_spacing)
-  let coarse_step = (sense_lead - 1.2e-9) / coarse_count
+  let coarse_count = ceil((sense_lead - 0.8e-9) / coarse_spacing)
+  let coarse_step = (sense_lead - 0.8e-9) / coarse_count
   let corner_count = coarse_count + length(offsets)
-  let step_shape = 0 * vector(2 * corner_count)
+  if corner_count > step_sources
+    echo "Error: read $&read needs $&corner_count step corners, more than the $&step_sources sources"
+    let failed = 1
+    break
+  end
+  * sources left over take the clock's fall, where the anchor has a corner anyway
+  let clock_fall = clock_rise + 50e-9
   let corner = 0
-  while corner < corner_count
-    let corner_time = clock_rise + 0.4e-9 + corner * coarse_step
-    if corner >= coarse_count
-      let fine_index = corner - coarse_count
-      let corner_time = clock_rise + sense_lead + offsets[$&fine_index]
+  while corner < step_sources
+    let corner_time = clock_fall
+    if corner < corner_count
+      let corner_time = clock_rise + 0.4e-9 + corner * coarse_step
+      if corner >= coarse_count
+        let fine_index = corner - coarse_count
+        let corner_time = clock_rise + sense_lead + offsets[$&fine_index]
+      end
     end
-    let even = 2 * corner
-    let odd = even + 1
-    let step_shape[$&even] = corner_time
-    let step_shape[$&odd] = (corner - 2 * floor(corner / 2)) * 1e-6
+    let step_shape = 0 * vector(4)
+    let step_shape[0] = corner_time
+    let step_shape[2] = clock_fall + 1e-9
+    set source = $&corner
+    alter @istep{$source}[pwl] = step_shape
     let corner = corner + 1
   end
-  alter @istep[pwl] = step_shape
   let stop_time = (read + 1) * 100e-9 + 2e-9
   delete all
   stop when time > $&stop_time
   resume
 
-  * measure the read
+  * measure the read; every measure starts from a mark, and a read whose measure found nothing ends the run
+  let supply = -1
+  let clock_time = -1
+  let rwl_time = -1
+  let sense_time = -1
+  let a_level = -1
+  let b_level = -1
+  let vvdd_level = -1
+  let dout_end = -1
+  let win_a_end = -1
+  let win_b_end = -1
+  let rwl_fall_time = -1
   let clock_from = clock_rise - 10e-9
   let read_end = (read + 1) * 100e-9 - 0.5e-9
   meas tran supply find v(vvdd) at=$&read_end
@@ -192,6 +283,13 @@ while done = 0
   meas tran win_a_end find v(xpair.xcore.xsense_win_a) at=$&read_end
   meas tran win_b_end find v(xpair.xcore.xsense_win_b) at=$&read_end
   meas tran rwl_fall_time when v(rwl0)=0.2 fall=1 td=$&sense_time
+  let lowest = min(min(min(supply, clock_time), min(rwl_time, sense_time)), min(min(a_level, b_level), vvdd_level))
+  let lowest = min(lowest, min(min(dout_end, win_a_end), min(win_b_end, rwl_fall_time)))
+  if lowest < 0
+    echo "Error: a measure of read $&read found nothing"
+    let failed = 1
+    break
+  end
   let dv = a_level - b_level
   let cm = (a_level + b_level) / 2
   let drop = vvdd_level - cm
@@ -223,8 +321,14 @@ while done = 0
   let decide = 0
   if kind > 0
     if bit >= 0
+      let decide_time = -1
       let split = abs(v(xpair.xcore.xsense_win_a) - v(xpair.xcore.xsense_win_b))
       meas tran decide_time when split=$&half rise=1 td=$&sense_time
+      if decide_time < 0
+        echo "Error: no decision found in read $&read"
+        let failed = 1
+        break
+      end
       let decide = decide_time - sense_time
     end
   end
@@ -234,27 +338,49 @@ while done = 0
   let decide_ns = decide * 1e9
   echo "$&read $&kind $&current_na $&dv_mv $&cm $&drop $&sense_ns $&decide_ns $&bit"
 
-  * an undecided read, or a forced read that reads the other value, ends the run
+  * an undecided read ends the run
   if bit < 0
+    echo "Error: read $&read decided neither value"
     let failed = 1
     break
   end
+  * a forced read that reads the other value is repeated with the gain it showed, up to max_retries
+  let repeat = 0
   if kind = 2
     if bit = 0
-      let failed = 1
-      break
+      let repeat = 1
     end
   end
   if kind = 3
     if bit = 1
+      let repeat = 1
+    end
+  end
+  if repeat = 1
+    if retries >= max_retries
+      echo "Error: forced read $&read read the other value after $&retries repeats"
       let failed = 1
       break
     end
+    let retries = retries + 1
+    let slope = (dv - settle_dv) / bench_current
+    if slope < 0
+      let gain = slope
+    else
+      let gain = gain / 2
+    end
+    if search = 1
+      if trials = 0
+        let target_current = (first_dv - settle_dv) / gain
+      end
+    end
   end
 
-  * settle reads give the differential without current, the first forced read the current's gain
+  * settle reads give the differential without current and the gain's first guess, the first forced read
+  * the current's gain
   if kind = 0
     let settle_dv = dv
+    let gain = gain_per_second * sense_lead
     let target_current = (first_dv - settle_dv) / gain
   end
   if kind > 1
@@ -263,15 +389,18 @@ while done = 0
     end
   end
   if read = settle_reads
-    let slope = (dv - settle_dv) / bench_current
-    if slope < 0
-      let gain = slope
+    if repeat = 0
+      let slope = (dv - settle_dv) / bench_current
+      if slope < 0
+        let gain = slope
+      end
+      let target_current = (first_dv - settle_dv) / gain
     end
-    let target_current = (first_dv - settle_dv) / gain
   end
 
   * trial: move this search's bracket and choose the next current
   if kind = 4
+    let retries = 0
     if first_trial_ns = 0
       let first_trial_ns = sense_ns
     end
@@ -306,6 +435,7 @@ while done = 0
       if have_zero = 1
         let width = zero_current - one_current
         if width < 0
+          echo "Error: search $&search read one above the current that read zero"
           let failed = 1
           break
         end
@@ -355,6 +485,7 @@ while done = 0
       let step_current = step_current * 2
     end
     if trials >= max_trials
+      echo "Error: search $&search found no trip point in $&max_trials trials"
       let failed = 1
       break
     end
@@ -363,6 +494,7 @@ while done = 0
   * next read: settle, then a forced read before every trial
   let read = read + 1
   if read >= last_read
+    echo "Error: no trip point in $&last_read reads"
     let failed = 1
     break
   end
@@ -370,6 +502,9 @@ while done = 0
     let kind = 0
     let bench_current = 0
   else
+    if repeat = 1
+      let kind = 1
+    end
     if kind = 2
       let kind = 4
     else

@@ -143,3 +143,13 @@ Sense delay spread from the word-line loss
 ------------------------------------------
 
 With the word lines estimated at the drawn pitch (about 70 fF each), the 740 kohm reference lost 39 % of its current to them at ss, 1.62 V, 0 C once reads followed each other. Over 22 draws of the settle bench at ss (``signoff sim signoff/wavid.toml settle --corner ss --samples 32``, stopped after 22), the first read's sense delay had a sigma/mean of 0.129 and the settled one 0.157, above the 0.15 of the sense_spread row, while the reference current itself varied by 0.6 %. The spread grows as the stacks' settled current falls. That a lower current density raises the relative mismatch of the timing sink against the replica is the likely mechanism, and no run isolated it. The reference is now 460 kohm (about 2.4 uA at tt), the loss at ss 27 %, and the settled sigma/mean over 16 draws at ss 0.117. The read energy at tt rose from 0.877 to 0.955 pJ on the row's four draws. A 560 kohm trial gave 0.136 and 0.934 pJ.
+
+Offset search without a trip point
+----------------------------------
+
+In the clean-clone CI run of 860a583 the in-place offset bench gave no trip point in 8 of 96 runs (tt samples 10, 20, 25, 27 and 31, ff samples 13, 16 and 23). Two causes were shown.
+
+- **A step over the sense delay's detector.** Six runs had one read whose sae came 1 to 2 ns early, with its word line already falling, so that a measure found no crossing and the reads after it were measured against the wrong cycle. ff sample 23 was rerun by hand with the timing nodes saved. In read 1 the solver took a 0.7 ns step while the detector's input ramp passed 0.86 V, and in the 0.23 ns step after it the detector and the word-line close latch (late_n) both fell, 1 ns before the sae that read 0 had shown. With the steps held to 0.4 ns or less, by a maximum step or by corners, the same read's sae came at 3.85 to 3.87 ns after the clock rise. The corners were meant to keep the steps short, but they were the corners of a single pwl source, which registers its next corner only when a time point lands on its last one; in read 1 a time point landed 0.19 ps short of the first corner, and the source set no corner for the rest of the read. The bench now gives each corner its own source, whose first corner is registered again at every breakpoint before it, and places the corners at most 0.4 ns apart from the clock rise to the decision.
+- **The first forced read's gain guess.** At ff samples 13 and 16 the first forced one read zero, because the guessed gain (1.5e5 V/A, from tt) is about twice the gain at ff, where sae comes after 3.3 ns instead of 5.9 ns. The guess now scales with the settle read's sense delay, and a forced read that reads the other value is repeated, up to three times, with the gain that it showed.
+
+Every measure of a read now starts from a mark, and a read in which one finds nothing ends the run, so that no later read is measured against a stale value. On the fixed design the rerun at ff (``signoff sim signoff/wavid.toml offset --corner ff --samples 32``) printed a trip point in all 32 runs, ff sample 23 at -1.05 mV after 22 reads. memory_mv fell from an RMS of 0.30 to 0.069 mV at ff, so most of the memory measured before came from the skipped steps, not from the StrongARM. A run takes about 78 s on an idle core, against 51 s before.

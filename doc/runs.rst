@@ -1438,9 +1438,9 @@ Of the pair's own 0.70 pJ at tt, the precharge half takes about 0.44 pJ, most of
 Offset measured in place
 ------------------------
 
-``benches/offset.sp`` reads row 0 of the pair fixture again and again in one transient, with every cell at one, and stops in each precharge half to set the next read. A bench current on rbl_a, from the word line's rise to its fall as a cell's would run, sets the differential at sae (about -0.15 mV/nA at tt). Two reads without current settle the bias, a forced read gives the current's gain, and then every trial read follows a read that the bench forces to one or to zero with about 100 mV. A search in current first widens its steps until the decisions bracket the trip point, then halves the bracket until it is under 0.2 mV at sae. ``offset_mv`` is rbl_a - rbl_b at sae (sae at 0.2 V, as in the pair bench) where the decision after a one flips, taken from a straight-line fit of the search's trials against current at the bracket's middle. A negative offset reads one with rbl_a below rbl_b. ``memory_mv`` is that trip point less the one after a zero, and ``cm_sae_v`` and ``drop_sae_v`` give the common mode at sae and its drop below vvdd. A run fails when a trial is still undecided at the end of its read, a forced read reads the other value, a bracket inverts, or the search needs more than 12 trials or 40 reads.
+``benches/offset.sp`` reads row 0 of the pair fixture again and again in one transient, with every cell at one, and stops in each precharge half to set the next read. A bench current on rbl_a, from the word line's rise to its fall as a cell's would run, sets the differential at sae (about -0.15 mV/nA at tt). Two reads without current settle the bias, a forced read gives the current's gain, and then every trial read follows a read that the bench forces to one or to zero with about 100 mV. A search in current first widens its steps until the decisions bracket the trip point, then halves the bracket until it is under 0.2 mV at sae. ``offset_mv`` is rbl_a - rbl_b at sae (sae at 0.2 V, as in the pair bench) where the decision after a one flips, taken from a straight-line fit of the search's trials against current at the bracket's middle. A negative offset reads one with rbl_a below rbl_b. ``memory_mv`` is that trip point less the one after a zero, and ``cm_sae_v`` and ``drop_sae_v`` give the common mode at sae and its drop below vvdd. The first forced read's gain is guessed from the settle read's sense delay (1.5e5 V/A at 5.9 ns), and a forced read that reads the other value is repeated, up to three times, with the gain that it showed. A run fails when a read is still undecided at its end, a measure of a read finds nothing, a forced read still reads the other value after three repeats, a bracket inverts, or the search needs more than 12 trials a search or 56 reads.
 
-ngspice sets no breakpoint for a pulse source that ``alter`` moves in a stopped transient, and a voltage-source pwl keeps its old next breakpoint, so the first version took a whole StrongARM decision in one 0.55 ns step. The bench places its step corners with current-source pwl sources, which register their next corner at the first breakpoint after the alter: up to 0.8 ns apart from the clock rise to 0.8 ns before sae, 0.1 ns apart across the sae edge and 0.4 ns apart to 4 ns after it. A first version that ended the trim current 0.5 ns before sae left the cells' own difference to act alone over the gap, and in tt sample 4 (-590 nA of trim) a sae 0.19 ns later than placed moved the differential by 3 mV, so the bits contradicted each other and the search ran out of trials.
+ngspice sets no breakpoint for a pulse source that ``alter`` moves in a stopped transient, and a voltage-source pwl keeps its old next breakpoint, so the first version took a whole StrongARM decision in one 0.55 ns step. The bench places its step corners with current-source pwl sources, which register their next corner at the first breakpoint after the alter. A single source with many corners loses the rest of them when one time point misses a corner (``doc/failures.rst``, Offset search without a trip point), so each corner has its own source (56 of them, carrying no current): up to 0.4 ns apart from the clock rise to 0.4 ns before sae, 0.1 ns apart across the sae edge and 0.4 ns apart to 3.6 ns after it. A first version that ended the trim current 0.5 ns before sae left the cells' own difference to act alone over the gap, and in tt sample 4 (-590 nA of trim) a sae 0.19 ns later than placed moved the differential by 3 mV, so the bits contradicted each other and the search ran out of trials.
 
 These checks were made on the layout before the drain equaliser (``signoff sim signoff/wavid.toml offset --corner C --samples 4``). Two extra reads after the search on tt samples 1 and 2 gave the expected bits: with trip points of -10.35 and -11.53 mV, reads at -7.31 and -8.56 mV gave one and reads at -13.42 and -14.58 mV gave zero. A copy with denser corners (0.4 ns apart, and 0.1 to 0.2 ns apart from 0.4 ns before sae to 4.4 ns after it, forced reads included) moved the trip point by 0.29 to 0.77 mV on five draws (ss samples 1 to 3, ff samples 1 and 2), more than the search's resolution, because at ss the decisions near the trip point take 3 to 9 ns, past the dense corners. Over the four draws at each corner the offset sigma was 7.22, 6.68 and 6.97 mV at tt, ss and ff with means of -5.27, -4.11 and -6.05 mV, in line with the probit fit of the earlier CI run's reads (about 6.5 mV and -4 to -6 mV), against 4 mV and no mean from the isolated bench, which stays as the block bench ``sense_offset``. A run took 79 to 117 s on a loaded machine.
 
@@ -1457,3 +1457,8 @@ StrongARM memory
 ----------------
 
 After a decision one input drain of the StrongARM sits near vss and the other a threshold below vvdd, and before the drain equaliser only the latch devices brought them back during the precharge half. A hand deck of the sense amplifier alone on the nominal tt die (its enable, 9 fF bitlines behind 100 kohm at vdd - 0.25 V, sae high for 35 ns of each 100 ns, a first read forced by +40 or -40 mV and a bisection on the second read's input to 2.5 uV) gave a trip point of -0.053 mV after a one and +0.053 mV after a zero without the equaliser, with the drains 0.095 mV apart 1 ns before the second sae. With the equaliser the drains were equal to the printed digits, and the trip points after a one and after a zero were +0.0016 and -0.0009 mV, about the bisection's resolution apart. That deck was not committed, and it holds none of the array's line capacitance or kickback, so the figures in place come from the offset bench's ``memory_mv``.
+
+Reverse-order read
+------------------
+
+With the drain equaliser, ``signoff sim signoff/wavid.toml pair --corner tt --samples 32 --at reverse=1 -j 8`` (design of commit 860a583, run outside CI) read rows 15 down to 0 in every pass of the 32 tt draws, and its bits were compared row by row with the forward read of the clean-clone CI run of 860a583 (same draws, same five passes). Of the 2,560 bits one differed: draw 3, pass 4 (1.98 V, 85 C), row 13, which read one forward with rbl_a - rbl_b at sae of +11.96 mV and zero in reverse order with +11.63 mV. That differential is about 1.5 offset sigmas, in the band where the in-place ``memory_mv`` (RMS 1.21 mV at tt in the same CI run) can move a decision. Before the equaliser, draws 1 to 8 had given 2 differing bits of 1,280.

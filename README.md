@@ -47,7 +47,7 @@ The real-number model is not built. The column-pair core is drawn (`layout/wavid
 | sense_spread (own) | at most 0.15 | 0.088, 0.103, 0.074 at tt, ss, ff | CI clone run, pair | extracted core | met |
 | hd, response, agree, logic rows | | not built | | | open |
 
-The cell differential over the in-place offset at each point, with the offset at the extremes taken from a probit fit of the pair bench's own reads there (`benches/offset_fit.py` over 512 reads a point, CI clone run), is 10.1 to 13.0 at tt, 11.7 to 13.9 at ss and 9.2 to 12.1 at ff. It falls under 10 at ff, 1.62 V, 85 C (9.2 by the fit, 8.2 against the in-place offset of ff's own point), at ff, 1.98 V, 85 C (9.9 in place) and at tt, 1.62 V, 85 C (9.1 against tt's in-place offset, 10.1 by the fit). At the corners' own points the fit gives 7.47, 8.32 and 6.47 mV of sigma against the in-place 7.94, 8.08 and 7.66 mV. The in-place offset mean is 0.02, 0.15 and 0.67 mV, and memory_mv has an RMS of 1.21, 0.33 and 0.30 mV at tt, ss and ff (up to 5.3 mV on one tt draw), so the aim of a tenth of the offset sigma is met at ss and ff only. Up to 17 of a point's 512 reads went against the sign of the bitline differential at sae, none by more than 14.0 mV, and the highest bitline level was 2.155 V, above the kit's 1.95 V model range. The reverse-order read of 32 draws at tt was started outside CI and is not recorded yet.
+The cell differential over the in-place offset at each point, with the offset at the extremes taken from a probit fit of the pair bench's own reads there (`benches/offset_fit.py` over 512 reads a point, CI clone run), is 10.1 to 13.0 at tt, 11.7 to 13.9 at ss and 9.2 to 12.1 at ff. It falls under 10 at ff, 1.62 V, 85 C (9.2 by the fit, 8.2 against the in-place offset of ff's own point), at ff, 1.98 V, 85 C (9.9 in place) and at tt, 1.62 V, 85 C (9.1 against tt's in-place offset, 10.1 by the fit). At the corners' own points the fit gives 7.47, 8.32 and 6.47 mV of sigma against the in-place 7.94, 8.08 and 7.66 mV. The in-place offset mean is 0.02, 0.15 and 0.67 mV, and memory_mv has an RMS of 1.21, 0.33 and 0.30 mV at tt, ss and ff (up to 5.3 mV on one tt draw), so the aim of a tenth of the offset sigma is met at ss and ff only. Up to 17 of a point's 512 reads went against the sign of the bitline differential at sae, none by more than 14.0 mV, and the highest bitline level was 2.155 V, above the kit's 1.95 V model range. Read in reverse row order, the 32 tt draws gave one bit of 2,560 that differed from the forward order, at +12 mV on the bitlines (`doc/runs.rst`, Reverse-order read).
 
 ## Ports
 
