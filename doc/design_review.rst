@@ -166,7 +166,7 @@ With the core drawn and extracted, the design was read again from its netlists, 
      - The offset bench held the sense amplifier alone with its inputs behind 100 kohm at vdd - 0.4 V, while in the array the input channels pull both bitlines down by about 0.55 V at sae and the line capacitance, precharge release, lift and kickback set the decision. A fit of the pair reads gave about 6.5 mV of offset and a mean of -4 to -6 mV, against the bench's 4 mV and no mean.
      - high
      - The offset bench reads the drawn core in place: the pair fixture's bias, timing, decoder and column pair, row 0's word line open, and a bench current on rbl_a during the read window, trimmed until the decision flips. ``offset_mv`` is rbl_a - rbl_b at sae there, with the common mode at sae beside it. The old bench stays as the block bench ``sense_offset``.
-     - offset_sigma rows; goal sense_ratio; the pair bench's ``against_sign``; clean-clone CI run of 860a583: 7.94, 8.08 and 7.66 mV at tt, ss and ff, with 8 of 96 searches ending without a trip point (``signoff/pending``)
+     - offset_sigma rows; goal sense_ratio; the pair bench's ``against_sign``; clean-clone CI run of 7561922: 8.04, 8.06 and 7.48 mV at tt, ss and ff, all 96 searches ending with a trip point, sense_ratio 10.19
    * - X3
      - Model parameters from a separate stack bench belong to another die, and parameters taken from the read itself make the agreement tautological.
      - high
@@ -181,7 +181,7 @@ With the core drawn and extracted, the design was read again from its netlists, 
      - The input drains have no reset, so after a decision one starts the precharge near vss and the other a threshold below vvdd, and the next decision may lean on the last one. A reverse-order read changed 2 of 1,280 bits.
      - medium
      - Two 0.42/0.15 PMOS, one each side, join drain_a and drain_b while sae is low. The drains are not reset to vvdd, which keeps the decision at low common mode.
-     - offset bench (``memory_mv``); reverse-order read of 32 draws at tt in ``doc/runs.rst``
+     - offset bench (``memory_mv``, RMS 0.158, 0.167 and 0.069 mV at tt, ss and ff in the clean-clone CI run of 7561922); reverse-order read of 32 draws at tt in ``doc/runs.rst`` (1 bit of 2,560 differs)
    * - X6
      - The highest bitline level, 2.07 V at ff, 1.98 V, 0 C from the precharge release, is above the kit's 1.95 V model range for nfet_01v8, as is the 1.98 V supply itself.
      - low
@@ -206,7 +206,7 @@ With the core drawn and extracted, the design was read again from its netlists, 
 Budgets against the design
 --------------------------
 
-The numbers below come from the clean-clone CI runs of 5431d98, edd0d8b and e0a29b1, which printed the same figures (pair, stack and offset over 32 draws a point, macro over two draws a corner, read over four), in which the pair, read, sleep and macro benches simulate the extracted core and the stack and offset benches schematics, and from block-bench runs on schematics at the named corners. Budgets that the design misses are marked.
+Unless a row names another run, the numbers below come from the clean-clone CI run of 860a583 (pair and stack over 32 draws a point, macro over two draws a corner, read over four), in which the pair, read, sleep and macro benches simulate the extracted core and the stack bench schematics. Rows marked as earlier come from the CI runs of 5431d98, edd0d8b and e0a29b1, before the drawn core's wires and the 460 kohm reference, and were not run again. Budgets that the design misses are marked.
 
 .. list-table::
    :header-rows: 1
@@ -217,40 +217,40 @@ The numbers below come from the clean-clone CI runs of 5431d98, edd0d8b and e0a2
      - Design
    * - Read-current spread (ln-sigma)
      - 0.4 to 0.6
-     - 0.45, 0.51 and 0.38 at tt, ss and ff, with M8 at 0.42/0.3. ff is under the 0.4 aim, and its cell differential is still 40 offset sigmas.
+     - 0.41, 0.46 and 0.34 at tt, ss and ff, with M8 at 0.42/0.3. ff is under the 0.4 aim.
    * - Cell differential over offset
      - at least 10
-     - 28.6, 35.0 and 26.0 at tt, ss and ff (118.8, 141.9 and 103.1 mV against 4.15, 4.05 and 3.96 mV).
+     - 11.2, 12.3 and 10.2 at tt, ss and ff's own points (89.9, 98.9 and 76.2 mV RMS against the in-place offset sigma of 8.04, 8.06 and 7.48 mV, CI clone run of 7561922); missed at tt, 1.62 V, 85 C (9.0) and ff, 1.62 V, 85 C (8.4).
    * - Weakest on-cell at sae, 32 draws
      - at least 5 offset sigmas
-     - 15.8, 13.1 and 20.5 at tt, ss and ff (pattern case, schematic core).
+     - 15.8, 13.1 and 20.5 at tt, ss and ff (pattern case, schematic core, earlier runs against the isolated offset bench's sigma).
    * - Sense delay over mismatch
      - sigma/mean at most 0.15
-     - 0.091 to 0.126 over every corner and extreme, with the latest sae of any draw 16.05 ns after the clock rise (ss, 1.62 V, 0 C).
+     - 0.069 to 0.103 over every corner and extreme (pair bench, 16 reads a pass), with the latest mean sae of any draw 11.58 ns after the clock rise (ss, 1.62 V, 0 C).
    * - Mean drop at sae at ss, 1.62 V, 0 C
      - 0.2 to 0.35 V
-     - Missed at the low end: 0.165 V over 32 draws (0.263 V on the schematic core). The lowest pair common mode there is 1.088 V and the lowest single bitline 0.882 V; the StrongARM decides a 20 mV input (about 5 offset sigmas) down to 0.68 V of common mode (sense_range at ss_1v62_0c), the other test of headroom that the revised plan allows, and the error rate there is 0.20 %.
+     - Missed at the low end: 0.082 V, mean over 32 draws on the extracted core. The StrongARM decides a 20 mV input down to 0.68 V of common mode (sense_range at ss_1v62_0c, earlier runs), the other test of headroom that the revised plan allows, and the error rate there is 0.59 %.
    * - Mean drop at sae elsewhere
      - 0.25 to 0.6 V
-     - Missed at the low end: 0.098 V (ff, 1.62 V, 85 C) to 0.208 V (ss, 1.98 V, 0 C), means over 32 draws on the extracted core (0.184 to 0.331 V on the schematic core). The inverter-threshold detector makes the drop grow about 1.25 to 1.4 times from 1.62 to 1.98 V, so no ramp scaling alone fits every point inside the window while ss, 1.62 V, 0 C stays under 0.35 V. The error rate stays at 0 to 1.37 % at every point.
+     - Missed at the low end: 0.053 V (ff, 1.62 V, 85 C) to 0.132 V (ss, 1.98 V, 0 C), means over 32 draws on the extracted core. The inverter-threshold detector makes the drop grow about 1.3 to 1.7 times from 1.62 to 1.98 V, so no ramp scaling alone fits every point inside the window while ss, 1.62 V, 0 C stays under 0.35 V. The error rate stays at 0.20 to 0.59 % at every point.
    * - Total bias current
      - about 6 uA
-     - about 3 uA at tt, 2.1 to 4.0 uA over the corners and extremes on the nominal die (readpath bench).
+     - reference about 2.4 uA at tt with the 460 kohm resistor, of which the word lines' charge takes 12 to 26 % over the corners and extremes (``doc/runs.rst``); the total was last measured at 2.1 to 4.0 uA with the 740 kohm reference (readpath bench, earlier runs).
    * - StrongARM input pair
      - about 2 um2 of gate each
      - 3 um2 each (6/0.5), for an offset sigma near 4 mV.
    * - vvdd droop at sae
      - 50 mV
-     - 4 mV at tt, 3 mV at ss and 6 mV at ff (macro bench, lowest vvdd at any sae).
+     - 6 mV at tt, 5 mV at ss and 8 mV at ff (macro bench, lowest vvdd at any sae over the two draws).
    * - Read energy at tt
      - 0.3 pJ
-     - Missed: 0.859 to 0.866 pJ on the extracted core (limit 1 pJ; 0.49 to 0.52 pJ on the schematic core).
+     - Missed: 0.941 to 0.955 pJ on the extracted core (limit 1 pJ).
    * - Read cycle at ss, 1.62 V, 0 C
      - under 50 ns
-     - 12.2 to 14.9 ns.
+     - 10.5 to 12.6 ns.
    * - Header
      - 60 to 80 um
      - 120/0.18, because a minimum-length header leaks about 44 nA/um at ff, 85 C.
    * - CPU per run on an idle core
      - pair 25 s, macro 25 min
-     - Missed. In the clean-clone CI run of e0a29b1, with eight runs on the machine, a simulated pair pass took 30.2 s and a macro run 34.5 to 41.7 minutes, and the whole CI run 60.6 minutes, inside the 75 set for it. On an idle core of an earlier machine one pass of the pair took 23.4 s and a macro run 36.6 minutes with two runs on it. A looser truncation-error tolerance changed decisions and wider breakpoint spacing let steps exceed 0.5 ns, so neither was kept (``doc/runs.rst``).
+     - Missed. In the clean-clone CI run of 7561922, with eight runs on the machine, a pair run (five passes) took 231 s on average and a macro run 45 to 53 minutes, and the whole CI run 101.6 minutes, within CI's 120 but above the 80 aimed at. The same pair and macro simulations took 169 s and 40 to 48 minutes in the run of 860a583 on the same kind of machine (``README.md``, CPU time).

@@ -1444,6 +1444,8 @@ ngspice sets no breakpoint for a pulse source that ``alter`` moves in a stopped 
 
 These checks were made on the layout before the drain equaliser (``signoff sim signoff/wavid.toml offset --corner C --samples 4``). Two extra reads after the search on tt samples 1 and 2 gave the expected bits: with trip points of -10.35 and -11.53 mV, reads at -7.31 and -8.56 mV gave one and reads at -13.42 and -14.58 mV gave zero. A copy with denser corners (0.4 ns apart, and 0.1 to 0.2 ns apart from 0.4 ns before sae to 4.4 ns after it, forced reads included) moved the trip point by 0.29 to 0.77 mV on five draws (ss samples 1 to 3, ff samples 1 and 2), more than the search's resolution, because at ss the decisions near the trip point take 3 to 9 ns, past the dense corners. Over the four draws at each corner the offset sigma was 7.22, 6.68 and 6.97 mV at tt, ss and ff with means of -5.27, -4.11 and -6.05 mV, in line with the probit fit of the earlier CI run's reads (about 6.5 mV and -4 to -6 mV), against 4 mV and no mean from the isolated bench, which stays as the block bench ``sense_offset``. A run took 79 to 117 s on a loaded machine.
 
+In the clean-clone CI run of 7561922, after the fix for the searches that ended without a trip point (``doc/failures.rst``), all 96 runs printed one. The offset sigma was 8.04, 8.06 and 7.48 mV at tt, ss and ff over 32 draws each, with means of 0.71, 0.36 and 0.80 mV and a common mode at sae of 1.718, 1.549 and 1.893 V. memory_mv had an RMS of 0.158, 0.167 and 0.069 mV (at most 0.59 mV), against 1.21, 0.33 and 0.30 mV in the run of 860a583, whose skipped steps had moved the trip points. A search took at most 34 reads, and a run 84 s on average on the loaded machine.
+
 One run a die in the pair bench
 -------------------------------
 

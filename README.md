@@ -26,7 +26,7 @@ The read word line does not rise to the supply. Its high level (vrwl) is the gat
 
 ## Results
 
-The real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`), and every bench that holds the core (pair, offset, read, sleep, macro) simulates the netlist that Magic extracts from it (capacitance only) with the schematics of the other blocks. signoff labels every row of `signoff/wavid.toml` "on the schematic", because those blocks have no layout. "CI clone run" is a whole `bash .ci/run` in a fresh clone of commit 860a583, which took 78 minutes 40 seconds on 8 cores and ended with signoff's goals check failing (see below). Seeds are signoff's fixed sample numbers. The pair bench reads each die at the enrolment (1.8 V, 27 C) and at the four supply and temperature extremes in one run.
+The real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`), and every bench that holds the core (pair, offset, read, sleep, macro) simulates the netlist that Magic extracts from it (capacitance only) with the schematics of the other blocks. signoff labels every row of `signoff/wavid.toml` "on the schematic", because those blocks have no layout. "CI clone run" is a whole `bash .ci/run` in a fresh clone of commit 7561922, which took 101 minutes 37 seconds on 8 cores and ended in SIGNOFF OPEN for `signoff/wavid.toml` (only the items on `signoff/pending` open) and SIGNOFF PASS for `signoff/core.toml`. Its pair and macro figures equal, file for file, those of the earlier clone run of 860a583, whose design it shares. Seeds are signoff's fixed sample numbers. The pair bench reads each die at the enrolment (1.8 V, 27 C) and at the four supply and temperature extremes in one run.
 
 | Row | Limit | Figure | Run | Netlist | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -39,15 +39,15 @@ The real-number model is not built. The column-pair core is drawn (`layout/wavid
 | cycle at ss | 200 ns | 10.5 to 12.6 ns | CI clone run, read, 4 samples | extracted core | met |
 | core_cycle (drawn core alone, ss) | 200 ns | 52.4 ns, area 1688 um2 | CI clone run, `signoff/core.toml` | extracted core | met |
 | cell_sigma (stretch) | | 89.9, 98.9, 76.2 mV at tt, ss, ff | CI clone run, pair | extracted core | printed |
-| offset_sigma (stretch), in place | | 7.94 (28 of 32 runs), 8.08 (32), 7.66 (29) mV at tt, ss, ff | CI clone run, offset | extracted core | printed |
-| sense_ratio (goal) | at least 3 | no figure: 8 of 96 offset searches ended without a trip point. Over the others 11.3, 12.2, 9.9 | CI clone run | extracted core | pending |
+| offset_sigma (stretch), in place | | 8.04, 8.06, 7.48 mV at tt, ss, ff (32 of 32 runs each) | CI clone run, offset | extracted core | printed |
+| sense_ratio (goal) | at least 3 | 10.19 (11.18, 12.27, 10.19 at tt, ss, ff) | CI clone run | extracted core | met |
 | latch_hold (own) | 0 | 0 | CI clone run, sense_hold | schematic | met |
 | read_current (own) | at least 200 nA | 1922, 1319, 2701 nA at tt, ss, ff | stack | schematic | met |
 | read_spread (own) | at most 0.6 | 0.41, 0.46, 0.34 at tt, ss, ff | stack, 32 draws | schematic | met |
 | sense_spread (own) | at most 0.15 | 0.088, 0.103, 0.074 at tt, ss, ff | CI clone run, pair | extracted core | met |
 | hd, response, agree, logic rows | | not built | | | open |
 
-The cell differential over the in-place offset at each point, with the offset at the extremes taken from a probit fit of the pair bench's own reads there (`benches/offset_fit.py` over 512 reads a point, CI clone run), is 10.1 to 13.0 at tt, 11.7 to 13.9 at ss and 9.2 to 12.1 at ff. It falls under 10 at ff, 1.62 V, 85 C (9.2 by the fit, 8.2 against the in-place offset of ff's own point), at ff, 1.98 V, 85 C (9.9 in place) and at tt, 1.62 V, 85 C (9.1 against tt's in-place offset, 10.1 by the fit). At the corners' own points the fit gives 7.47, 8.32 and 6.47 mV of sigma against the in-place 7.94, 8.08 and 7.66 mV. The in-place offset mean is 0.02, 0.15 and 0.67 mV, and memory_mv has an RMS of 1.21, 0.33 and 0.30 mV at tt, ss and ff (up to 5.3 mV on one tt draw), so the aim of a tenth of the offset sigma is met at ss and ff only. Up to 17 of a point's 512 reads went against the sign of the bitline differential at sae, none by more than 14.0 mV, and the highest bitline level was 2.155 V, above the kit's 1.95 V model range. Read in reverse row order, the 32 tt draws gave one bit of 2,560 that differed from the forward order, at +12 mV on the bitlines (`doc/runs.rst`, Reverse-order read).
+The cell differential over the in-place offset at each point (RMS of rbl_a - rbl_b at sae over each die's 16 reads, mean over 32 draws, over the corner's in-place offset sigma, CI clone run) is 9.0 to 12.6 at tt, 10.3 to 14.6 at ss and 8.4 to 11.5 at ff. It falls under 10 at tt, 1.62 V, 85 C (9.0; 10.1 against the offset of a probit fit of the pair bench's own reads there, `benches/offset_fit.py`) and at ff, 1.62 V, 85 C (8.4; 9.2 by the fit), and is nowhere under 3. At the corners' own points the fit gives 7.47, 8.32 and 6.47 mV of sigma against the in-place 8.04, 8.06 and 7.48 mV. The in-place offset mean is 0.71, 0.36 and 0.80 mV, and memory_mv has an RMS of 0.158, 0.167 and 0.069 mV at tt, ss and ff (at most 0.59 mV on one draw), under a tenth of the offset sigma at every corner. Up to 17 of a point's 512 reads went against the sign of the bitline differential at sae, none by more than 14.0 mV, and the highest bitline level was 2.155 V, above the kit's 1.95 V model range. Read in reverse row order, the 32 tt draws gave one bit of 2,560 that differed from the forward order, at +12 mV on the bitlines (`doc/runs.rst`, Reverse-order read).
 
 ## Ports
 
@@ -93,18 +93,18 @@ The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 w
 
 ## CPU time
 
-The CI run makes 309 runs for the locked and own rows: 96 pair, 96 offset, 8 read, 6 macro, 1 sleep, 99 stack and 3 sense_hold, and one rerun of sleep for the planted fault. A pair run simulates five passes of 16 reads of its die in one ngspice process. Measured in the CI clone run (commit 860a583, 8 cores, AMD EPYC, times from each run folder's files, with the machine loaded):
+The CI run makes 309 runs for the locked and own rows: 96 pair, 96 offset, 8 read, 6 macro, 1 sleep, 99 stack and 3 sense_hold, and one rerun of sleep for the planted fault. A pair run simulates five passes of 16 reads of its die in one ngspice process. Measured in the CI clone run (commit 7561922, 8 cores, AMD EPYC, times from each run folder's files, with the machine loaded). The pair runs there simulated exactly what they had simulated in the clone run of 860a583 and printed the same figures, but took 231 s on average against 169 s, and the macro runs 45 to 53 against 40 to 48 minutes, so the machine ran about a third slower in this run; the cause is not shown. The offset bench rose from 82 to 135 CPU minutes with its step corners (`doc/failures.rst`, Offset search without a trip point). The whole run took 101.6 minutes, above the 80 aimed at, within CI's 120:
 
 | Bench | Runs | Time a run | CPU minutes |
 | --- | --- | --- | --- |
-| macro | 6 | 40.2 to 47.9 min | 259 |
-| pair | 96 | 169 s on average (five passes) | 271 |
-| offset | 96 | 51 s on average | 82 |
-| read | 8 | 22.1 s | 2.9 |
-| stack | 99 | 0.8 s | 1.3 |
-| sense_hold | 3 | 3.8 s | 0.2 |
-| sleep | 1 | 49 s | 0.8 |
-| whole `bash .ci/run` | | 78 min 40 s of wall time | |
+| macro | 6 | 45.1 to 53.3 min | 289 |
+| pair | 96 | 231 s on average (five passes) | 370 |
+| offset | 96 | 84 s on average | 135 |
+| read | 8 | 29.3 s | 3.9 |
+| stack | 99 | 0.7 s | 1.2 |
+| sense_hold | 3 | 4.1 s | 0.2 |
+| sleep | 1 | 54 s | 0.9 |
+| whole `bash .ci/run` | | 101 min 37 s of wall time | |
 
 ## Files
 
