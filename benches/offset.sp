@@ -184,7 +184,7 @@ let tau = 0.2e-9
 * dv per A of bench current, guessed for the first forced read from the settle read's sense delay,
 * since the bitline integrates the current until sae (1.5e5 V/A at 5.9 ns), then taken from each forced
 * read
-let gain = -1.5e5
+let gain = 0
 let gain_per_second = -1.5e5 / 5.9e-9
 * a forced read that reads the other value is repeated with the gain that it showed, this many times
 let max_retries = 3
@@ -363,17 +363,6 @@ while done = 0
       break
     end
     let retries = retries + 1
-    let slope = (dv - settle_dv) / bench_current
-    if slope < 0
-      let gain = slope
-    else
-      let gain = gain / 2
-    end
-    if search = 1
-      if trials = 0
-        let target_current = (first_dv - settle_dv) / gain
-      end
-    end
   end
 
   * settle reads give the differential without current and the gain's first guess, the first forced read
@@ -388,13 +377,24 @@ while done = 0
       let forced_decide = decide
     end
   end
+  * the first forced read and every repeated one give the gain, and before the first trial the target
+  let gain_read = repeat
   if read = settle_reads
-    if repeat = 0
-      let slope = (dv - settle_dv) / bench_current
-      if slope < 0
-        let gain = slope
+    let gain_read = 1
+  end
+  if gain_read = 1
+    let slope = (dv - settle_dv) / bench_current
+    if slope < 0
+      let gain = slope
+    else
+      if repeat = 1
+        let gain = gain / 2
       end
-      let target_current = (first_dv - settle_dv) / gain
+    end
+    if search = 1
+      if trials = 0
+        let target_current = (first_dv - settle_dv) / gain
+      end
     end
   end
 
@@ -502,6 +502,7 @@ while done = 0
     let kind = 0
     let bench_current = 0
   else
+    * kind 1 marks a repeat, which becomes this search's forced read below
     if repeat = 1
       let kind = 1
     end
