@@ -61,14 +61,14 @@ rwdata15 wdata_s15 wdata15 1k
 
 * fine steps from each clock rise past the latest sae and latch, and over the clock fall
 * ngspice cuts the step to a tenth of the gap after each breakpoint, so pulse corners 0.9 ns apart
-* hold the steps under 0.5 ns. Each pulse covers 3.6 ns of a cycle. Below 1.7 V (ss) eight pulses cover
-* 28.8 ns after the rise, where a settled read's sae comes up to about 20 ns after it in the pair bench;
-* elsewhere five cover 18 ns, against up to about 10 ns at tt and 7.5 ns at ff. Pulses past the window repeat the
-* last one, and the last pulse covers the fall that ends a write. A pwl repeated with r= or written
-* by alter crashes ngspice once the mismatch models are loaded. Outside the windows steps may grow
-* to 5 ns.
+* hold the steps under 0.5 ns. Each pulse covers 3.6 ns of a cycle. Below 1.7 V (ss) five pulses cover
+* 18 ns after the rise, against a latest sae of 10.3 ns over the ss runs of 7561922; elsewhere three
+* cover 10.8 ns, against 5.8 ns at tt and 3.9 ns at ff. macro_post.py counts a read whose sae comes
+* within 3 ns of the window's end as an error. Pulses past the window repeat the last one, and the
+* last pulse covers the fall that ends a write. A pwl repeated with r= or written by alter crashes
+* ngspice once the mismatch models are loaded. Outside the windows steps may grow to 5 ns.
 .param fine_spacing = 0.9n
-.param fine_last = {vdd < 1.7 ? 7 : 4}
+.param fine_last = {vdd < 1.7 ? 4 : 2}
 vfine0 fine0 0 pulse(0 1 {50n + min(0, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine1 fine1 0 pulse(0 1 {50n + min(1, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
 vfine2 fine2 0 pulse(0 1 {50n + min(2, fine_last) * 4 * fine_spacing} {fine_spacing} {fine_spacing} {fine_spacing} 100n)
