@@ -5,8 +5,9 @@ PYTHON_EXE ?= python3
 
 BENCHES = pair offset read sleep macro
 BLOCK_BENCHES = write precharge header stack readpath sense_hold sense_range settle sense_offset pattern
+LOGIC_BENCHES = logic reset
 
-.PHONY: all setup cosim test signoff key layout crossings $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup cosim test signoff key layout crossings $(BENCHES) $(BLOCK_BENCHES) $(LOGIC_BENCHES)
 
 all: cosim layout
 
@@ -30,6 +31,26 @@ signoff: cosim layout
 
 $(BENCHES) $(BLOCK_BENCHES): setup cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
+
+# stock OpenROAD flow of the sequencer, on two threads
+.PHONY: flow
+flow: setup
+	signoff sim $(CONFIG) flow
+
+$(LOGIC_BENCHES): setup
+	signoff sim $(CONFIG) $@
+
+# model against the extracted core, one mismatch draw of one pair a sample
+AGREE_SAMPLES ?= 2
+.PHONY: agree
+agree: setup layout
+	signoff sim $(CONFIG) agree --corner tt --samples $(AGREE_SAMPLES)
+
+# two mismatch draws at a corner, as the hd row runs them: with no mismatch the bench prints no hd_mean
+MODEL_SAMPLES ?= 2
+.PHONY: model
+model: setup layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples $(MODEL_SAMPLES)
 
 # two mismatch draws, as the function row runs them: a die with no mismatch has no key
 key: setup cosim layout

@@ -146,7 +146,7 @@ The first cut worked on the nominal die and missed with mismatch. It was reviewe
 Review of the drawn core
 ------------------------
 
-With the core drawn and extracted, the design was read again from its netlists, benches and records, a clean-clone CI run was repeated, and one pair pass was rerun with the sense nodes saved. A second reading of the resulting changes added the cases Y1 to Y5. Y1, Y3 and Y5 concern the real-number model, the agreement bench and the sequencer's checks, and are taken up with them.
+With the core drawn and extracted, the design was read again from its netlists, benches and records, a clean-clone CI run was repeated, and one pair pass was rerun with the sense nodes saved. A second reading of the resulting changes added the cases Y1 to Y5. Y1, Y3 and Y5 concern the real-number model, the agreement bench and the sequencer's checks.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ With the core drawn and extracted, the design was read again from its netlists, 
      - Model parameters from a separate stack bench belong to another die, and parameters taken from the read itself make the agreement tautological.
      - high
      - The agreement bench measures each cell's current, the sense delay, the line capacitance and the in-place offset in the same netlist and run as the bits, independently of the read, and is judged on the per-read differential too.
-     - open: agree row, in ``signoff/pending`` with the model
+     - agree bench (``benches/agree``): agree row and the own row agree_dv; the hd row under the planted fault that shifts the offset's mean
    * - X4
      - The estimated wires assumed a 6 um pair while the drawn core is 34.4 um wide, and each read's word-line charge comes out of the reference current, so sae comes later over the first reads.
      - medium
@@ -197,11 +197,21 @@ With the core drawn and extracted, the design was read again from its netlists, 
      - high
      - As X2: row 0's word line opens as in a read, and the bench prints the common mode at sae. A probit fit of the pair bench's reads checks it at the corners' own points.
      - offset rows; ``benches/offset_fit.py`` over the pair reads
+   * - Y3
+     - A cell current taken from the bitline slope is the read itself: slope times sense delay gives back rbl_a - rbl_b, so the per-read error is zero by construction and the bit match passes with no comparator at all.
+     - medium
+     - The agree bench holds both bitlines at the precharge level through 2 ohm switched in with ``alter`` and reads the same 16 rows again. Each cell's current is its hold source's mean from the word line's 0.2 V crossing to sae. The line capacitance comes from a bench current with the word lines off, and the offset from a trim search of the same instance. The per-read RMS error has an own row, agree_dv, at most 0.15 of the RMS differential.
+     - agree bench (agree and agree_dv rows)
    * - Y4
      - A pass that sets no temperature keeps the previous pass's, and nothing checked where a pass ran.
      - medium
      - Every pass sets its own temperature and every supply-dependent source. A bench thermometer (1 mA into a resistor with tc1 = 1m) gives the temperature each pass ran at, and the post script fails a run whose measured supply, source levels or temperature differ from the pass's plan. The offset bench runs at the header's point alone, fails a run whose supply differs from it and prints the temperature it ran at.
      - pair bench (``pair_passes.txt``, ``vdd_*`` and ``temp_*``); offset bench (``supply_v``, ``temp_c``)
+   * - Y5
+     - With noise off all five reads of a row agree, so a vote threshold off by one gives the same key, and in zero-delay RTL raddr launched on the rising edge changes at most a row's first read, which the other four outvote. Neither logic fault would be caught.
+     - medium
+     - The logic bench drives scripted dout streams with exactly two and exactly three ones in five reads, and counts every change of raddr, re, we or wdata while clk is high as a failure.
+     - logic bench (``vote_two_ones``, ``vote_three_ones``, ``launch_edge``); the planted fault ``tests/faults/vote_threshold_two.patch`` gave 40 failures, all in ``vote_two_ones``
 
 Budgets against the design
 --------------------------

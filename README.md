@@ -76,7 +76,7 @@ The sequencer (`rtl/wavid_seq.sv`) runs on the falling edge of clk.
 | test_done, test_pass | out | memory test: 0x5555 then 0xaaaa written, every row read and compared |
 | busy | out | a sequence is running |
 
-A key takes 92 cycles from the start edge: 8 to wake, 1 write, 80 reads, 1 to collect the last read and 1 to finish, which is 9.2 us at 10 MHz.
+A key takes 91 cycles from the start edge to key_valid: 8 to wake, 1 write, 80 reads, 1 to collect the last read and 1 to finish, which is 9.1 us at 10 MHz (the logic bench measures 9.10 us).
 
 ## Running
 
