@@ -263,7 +263,7 @@ Rows marked own are the project's additions, and their limits are not the specif
      - extracted core
    * - hd
      - 0.45 to 0.55
-     - Figures follow from the CI run.
+     - 0.4992, 0.4999 (tt); 0.4988, 0.4999 (ss); 0.4945, 0.4999 (ff), outside CI
      - tt, ss, ff (2 draws each)
      - model bench
      - model
@@ -287,13 +287,13 @@ Rows marked own are the project's additions, and their limits are not the specif
      - extracted core
    * - agree
      - at least 0.95
-     - Figures follow from the CI run.
+     - 1 and 1 (2 draws, outside CI)
      - tt (32 draws)
      - agree bench
      - model and extracted core
    * - response
      - at most 17 us
-     - Figures follow from the CI run.
+     - 9.15 us (91 cycles from the start edge)
      -
      - model bench
      - model
@@ -345,6 +345,12 @@ Rows marked own are the project's additions, and their limits are not the specif
      - no corner
      - flow run
      - routed sequencer
+   * - agree_dv (own)
+     - at most 0.15
+     - 0.124 and 0.111 (2 draws, outside CI)
+     - tt (32 draws)
+     - agree bench
+     - model and extracted core
    * - latch_hold (own)
      - 0 errors
      - 0
@@ -428,7 +434,7 @@ ngspice devices are silent in transient, so every transistor figure in this data
 
 Read noise is an estimate from .noise, made by the model bench at each corner. It takes the noise current of two read stacks' difference, with their bitlines held halfway through the settled drop, integrated on the line capacitance over the time that the cells' current flows before sae. It adds in RMS the input-referred noise of the StrongARM input pair and tail at the common mode at sae, averaged over the decision time. Noise below 100 kHz is left out, because it is common to the five reads of a key. The model draws a new value of this sigma for every read.
 
-Figures follow from the CI run.
+The estimate was 1.4 to 2.0 mV at tt, 0.9 to 1.4 mV at ss and 2.1 to 2.3 mV at ff (model bench, two draws a corner, ``signoff sim signoff/wavid.toml model --corner tt,ss,ff --samples 2`` outside CI). Nearly all of it comes from the read stacks: at tt the stacks gave 1.42 mV and the StrongARM 0.19 mV. The bias's poly resistor does make noise in .noise, 11.8 uV of the 68.9 uV on vrwl at tt, and the bench fails if its share disappears. With this noise the model's five keys of a die differed from each other in 0.17 to 0.64 % of their bits, and the voted key's error rate was 0.11 to 0.46 %. These are estimates.
 
 Real-number model
 -----------------
@@ -473,18 +479,58 @@ A write (we at the rising edge of clk, sleep low) stores wdata in every row. A r
 
 The model bench (``benches/model``) takes the model's parameters from ngspice at the corner, in the same run. Four column pairs read row 0 on one word line with the drawn core, and an in-place trim search of a bench current on rbl_a finds each pair's offset. These reads also give the settled sense delay, the line capacitance, the pedestal and the precharge level. 128 read stacks on one replica-biased vrwl, each with its bitline held at the precharge level, give the mean and sigma of the log read current, and the noise deck above gives noise_sigma. The bench then draws 1,000 dies from those distributions, log-normal currents and normal offsets, and runs a key through the sequencer on each. hd_mean is the mean fractional Hamming distance between their keys, and response_us the longest time from the start edge to key_valid. The hd row runs two mismatch samples at each corner, because a run without mismatch would give 1,000 equal dies.
 
-Figures follow from the CI run.
+.. list-table:: Model bench, two draws a corner (outside CI, estimates where noise enters)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - hd_mean
+     - 0.4992, 0.4999
+     - 0.4988, 0.4999
+     - 0.4945, 0.4999
+   * - uniformity
+     - 0.481 to 0.504
+     - 0.476 to 0.501
+     - 0.448 to 0.493
+   * - bit-aliasing sigma
+     - 0.016
+     - 0.016
+     - 0.016
+   * - mean read current
+     - 1745 to 2008 nA
+     - 1103 to 1287 nA
+     - 2564 to 2899 nA
+   * - ln-sigma of the read current, 128 stacks
+     - 0.36 to 0.38
+     - 0.42 to 0.44
+     - 0.30 to 0.31
+   * - offset mean, 4 pairs a draw
+     - -1.0 to 4.7 mV
+     - -0.1 to 7.3 mV
+     - 1.8 to 11.1 mV
+   * - sense delay
+     - 5.4 to 6.0 ns
+     - 9.7 to 11.0 ns
+     - 3.6 to 4.0 ns
+   * - line capacitance, effective (physical)
+     - 44 to 45 fF (34 to 37 fF)
+     - 43 to 44 fF
+     - 43 to 44 fF
+
+response_us was 9.15 us at every corner, on the nominal die that the response row runs, against 17 us. The offset spread of a run comes from four draws only, 1.5 to 13.8 mV between runs, against 8 mV from the 32-draw offset bench. The effective line capacitance reproduces the measured drop over the whole clock-to-sae delay. Leaving the lift capacitor of rbl_b out of the drawn core (``tests/faults/lift_b_missing.patch``) moved the offset mean to -212 to -266 mV and hd_mean to 0.03 to 0.18 at every corner.
 
 .. figure:: model_hd.png
 
-   Fractional Hamming distance between the keys of the model's 1,000 dies at each corner, first sample of the model bench (model). Made by ``python3 doc/plots.py hd OUTPUT_FOLDER doc/model_hd.png``.
+   Fractional Hamming distance between the keys of the model's 1,000 dies at each corner, first sample of the model bench at each corner, run outside CI on the files of 19ffc45 (model, with the noise estimate). Made by ``python3 doc/plots.py hd OUTPUT_FOLDER doc/model_hd.png``.
 
 Agreement with the transistors
 ------------------------------
 
-The agree bench (``benches/agree``) reads one column pair as the pair bench does, at tt over 32 draws. In the same netlist and run it measures each cell's read current in a separate pass with the bitline held at the precharge level, never from the read's own slope, and the line capacitance, the sense delay and the in-place offset. The model with noise off then reads the same die. The agree row holds the fraction of matching bits to at least 0.95. The bench also prints the RMS error of the model's dv against rbl_a - rbl_b at sae, and the match over the reads within three offset sigmas.
+The agree bench (``benches/agree``) reads one column pair as the pair bench does, at tt over 32 draws. In the same netlist and run it measures each cell's read current in a separate pass with the bitline held at the precharge level, never from the read's own slope, and the line capacitance, the sense delay and the in-place offset. The model with noise off then reads the same die. The agree row holds the fraction of matching bits to at least 0.95. The bench also prints the RMS error of the model's dv against rbl_a - rbl_b at sae, and the match over the reads within three offset sigmas. A cell's current is its hold source's mean from the word line's 0.2 V crossing to sae, so that the word line's rise counts as it does in a read (``doc/failures.rst``, Model differential from settled currents).
 
-Figures follow from the CI run.
+In two draws at tt (``signoff sim signoff/wavid.toml agree --corner tt --samples 2``, outside CI) the model matched all 16 bits of both. Its differential had an RMS error of 0.124 and 0.111 of the RMS differential (76.6 and 128.4 mV), against the own row's 0.15, and ran about 11 % above the transistors' on every read. The mean read currents were 1219 and 1516 nA, the line capacitance 32.3 fF, the word line to sae delay 4.91 and 4.15 ns, and the in-place offsets -3.51 and -5.90 mV. Five reads fell within 24 mV of their offset, and the model matched them all.
 
 Supply current and energy
 -------------------------

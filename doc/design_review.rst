@@ -197,6 +197,11 @@ With the core drawn and extracted, the design was read again from its netlists, 
      - high
      - As X2: row 0's word line opens as in a read, and the bench prints the common mode at sae. A probit fit of the pair bench's reads checks it at the corners' own points.
      - offset rows; ``benches/offset_fit.py`` over the pair reads
+   * - Y1
+     - A row without samples runs on the kit's plain models, so the model bench's 1,000 instances would come from identical dies, and a fault in the offset would have no spread to act on.
+     - high
+     - The hd row has two samples at each corner, and the model bench exits with an error when mismatch is on and its draws show no spread. The slip that moves a figure of the model is planted in ``layout/wavid_core.py``, because the benches simulate the core's extraction, and the model bench measures its offsets in place on four extracted cores.
+     - model bench (hd row, two samples a corner); the planted fault ``tests/faults/lift_b_missing.patch`` (rbl_b's lift capacitor left out) moved the offset mean to -212 to -266 mV and hd_mean to 0.03 to 0.18 at tt, ss and ff, in runs outside CI on a patched copy
    * - Y3
      - A cell current taken from the bitline slope is the read itself: slope times sense delay gives back rbl_a - rbl_b, so the per-read error is zero by construction and the bit match passes with no comparator at all.
      - medium

@@ -153,3 +153,8 @@ In the clean-clone CI run of 860a583 the in-place offset bench gave no trip poin
 - **The first forced read's gain guess.** At ff samples 13 and 16 the first forced one read zero, because the guessed gain (1.5e5 V/A, from tt) is about twice the gain at ff, where sae comes after 3.3 ns instead of 5.9 ns. The guess now scales with the settle read's sense delay, and a forced read that reads the other value is repeated, up to three times, with the gain that it showed.
 
 Every measure of a read now starts from a mark, and a read in which one finds nothing ends the run, so that no later read is measured against a stale value. On the fixed design the rerun at ff (``signoff sim signoff/wavid.toml offset --corner ff --samples 32``) printed a trip point in all 32 runs, ff sample 23 at -1.05 mV after 22 reads. memory_mv fell from an RMS of 0.30 to 0.069 mV at ff, so most of the memory measured before came from the skipped steps, not from the StrongARM. A run takes about 78 s on an idle core, against 51 s before.
+
+Model differential from settled currents
+----------------------------------------
+
+The first agree bench fed the model each cell's settled current, the hold source's mean from 1 ns after the word line crossed 0.2 V to 0.5 ns before sae. In two draws at tt (``signoff sim signoff/wavid.toml agree --corner tt --samples 2``) every bit matched, but the model's differential came out 12 to 19 % above rbl_a - rbl_b at sae on every read, and the RMS error was 0.19 of the RMS differential, over the 0.15 of the own row agree_dv. Row 4 of draw 1 was read again by hand with the nodes saved. The line capacitance from the bench current (32.3 fF) and the sense delay gave the gain of a trim current within 3 %, and holding the bitlines 0.15 V lower cut the differential current by 3 %, so neither explained the excess. The settled level leaves out the word line's rise, during which the stacks carry less than their settled current but the read already integrates. The bench now takes each cell's current as its hold source's mean from the word line's 0.2 V crossing to sae, still on held bitlines and apart from the read. With that change the same two draws gave an error of 0.124 and 0.111, and the model's differential is still about 11 % above the read's. What sets that remainder is not yet shown.

@@ -169,20 +169,31 @@ def ber(folder, target):
 
 
 def hd(folder, target):
-    """Histogram of the fractional Hamming distance between the model's voted keys."""
+    """Histogram of the fractional Hamming distance between the model's voted keys, over every pair of
+    instances of the first tt, ss and ff runs, from the keys that hd_mean takes (read 1 of each die)."""
     figure, axis = plt.subplots(figsize=(7, 3.5))
+    bins = np.arange(0.25, 0.75 + 1 / 128, 1 / 128)
     for corner in CORNERS:
         run = samples(folder, "model", corner)[0]
-        table = run / "model_hd_histogram.txt"
-        if not table.exists():
-            raise SystemExit(f"{table} is missing")
-        rows = read_rows(table)
-        axis.step([row["distance"] for row in rows], [row["fraction"] for row in rows], where="mid",
-                  label=f"{corner} ({run.name})")
+        keys = []
+        for line in (run / "model.log").read_text().splitlines():
+            fields = line.split()
+            if len(fields) == 5 and fields[0] == "key" and fields[2] == "1":
+                keys.append(int(fields[3], 16))
+        if len(keys) != 1000:
+            raise SystemExit(f"{run}/model.log holds {len(keys)} keys of read 1, expected 1000")
+        bits = np.array([[(key >> bit) & 1 for bit in range(128)] for key in keys], dtype=np.int32)
+        matches = bits @ bits.T + (1 - bits) @ (1 - bits).T
+        upper = np.triu_indices(len(keys), 1)
+        distances = 1 - matches[upper] / 128
+        counts, _ = np.histogram(distances, bins=bins)
+        axis.step(bins[:-1] + 1 / 256, counts / len(distances), where="mid",
+                  label=f"{corner} ({run.name}), mean {distances.mean():.4f}")
     axis.set_xlabel("fractional Hamming distance between two instances' keys")
     axis.set_ylabel("fraction of instance pairs")
-    axis.set_title(f"Real-number model, 1,000 instances a run ({source(folder)})", fontsize=10)
-    axis.legend()
+    axis.set_title(f"Real-number model with the noise estimate, 1,000 instances a run ({source(folder)})",
+                   fontsize=9)
+    axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

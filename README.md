@@ -26,7 +26,7 @@ The read word line does not rise to the supply. Its high level (vrwl) is the gat
 
 ## Results
 
-The real-number model is not built. The column-pair core is drawn (`layout/wavid_core.py`), and every bench that holds the core (pair, offset, read, sleep, macro) simulates the netlist that Magic extracts from it (capacitance only) with the schematics of the other blocks. signoff labels every row of `signoff/wavid.toml` "on the schematic", because those blocks have no layout. "CI clone run" is a whole `bash .ci/run` in a fresh clone of commit 7561922, which took 101 minutes 37 seconds on 8 cores and ended in SIGNOFF OPEN for `signoff/wavid.toml` (only the items on `signoff/pending` open) and SIGNOFF PASS for `signoff/core.toml`. Its pair and macro figures equal, file for file, those of the earlier clone run of 860a583, whose design it shares. Seeds are signoff's fixed sample numbers. The pair bench reads each die at the enrolment (1.8 V, 27 C) and at the four supply and temperature extremes in one run.
+The column-pair core is drawn (`layout/wavid_core.py`), and every bench that holds the core (pair, offset, read, sleep, macro) simulates the netlist that Magic extracts from it (capacitance only) with the schematics of the other blocks. signoff labels every row of `signoff/wavid.toml` "on the schematic", because those blocks have no layout. "CI clone run" is a whole `bash .ci/run` in a fresh clone of commit 7561922, which took 101 minutes 37 seconds on 8 cores and ended in SIGNOFF OPEN for `signoff/wavid.toml` (only the items on `signoff/pending` open) and SIGNOFF PASS for `signoff/core.toml`. Its pair and macro figures equal, file for file, those of the earlier clone run of 860a583, whose design it shares. Seeds are signoff's fixed sample numbers. The pair bench reads each die at the enrolment (1.8 V, 27 C) and at the four supply and temperature extremes in one run.
 
 | Row | Limit | Figure | Run | Netlist | Status |
 | --- | --- | --- | --- | --- | --- |
@@ -45,9 +45,16 @@ The real-number model is not built. The column-pair core is drawn (`layout/wavid
 | read_current (own) | at least 200 nA | 1922, 1319, 2701 nA at tt, ss, ff | stack | schematic | met |
 | read_spread (own) | at most 0.6 | 0.41, 0.46, 0.34 at tt, ss, ff | stack, 32 draws | schematic | met |
 | sense_spread (own) | at most 0.15 | 0.088, 0.103, 0.074 at tt, ss, ff | CI clone run, pair | extracted core | met |
-| hd, response, agree, logic rows | | not built | | | open |
+| hd (model) | 0.45 to 0.55 | 0.4992, 0.4999 at tt; 0.4988, 0.4999 at ss; 0.4945, 0.4999 at ff, with the noise estimate | model bench, 2 draws a corner, outside CI | model, parameters from the extracted core | met |
+| response (model) | 17 us | 9.15 us | model bench, outside CI | model | met |
+| agree | at least 0.95 | 1 and 1 | agree bench, 2 draws at tt, outside CI | model against extracted core | met |
+| agree_dv (own) | at most 0.15 | 0.124 and 0.111 | agree bench, 2 draws at tt, outside CI | model against extracted core | met |
+| logic_bench, logic_reset | 0 | 0 failures over 15 cases, 0 unknowns | logic and reset benches, outside CI | RTL and model | met |
+| logic_setup, logic_hold, logic_route | at least 0, at least 0, 0 | 32.22 ns at ss_100C_1v60, 0.18 ns at ff_n40C_1v95 (5 % derate), 0 violations | flow bench (stock OpenROAD flow, sky130hd), outside CI | routed netlist | met |
 
 The cell differential over the in-place offset at each point (RMS of rbl_a - rbl_b at sae over each die's 16 reads, mean over 32 draws, over the corner's in-place offset sigma, CI clone run) is 9.0 to 12.6 at tt, 10.3 to 14.6 at ss and 8.4 to 11.5 at ff. It falls under 10 at tt, 1.62 V, 85 C (9.0; 10.1 against the offset of a probit fit of the pair bench's own reads there, `benches/offset_fit.py`) and at ff, 1.62 V, 85 C (8.4; 9.2 by the fit), and is nowhere under 3. At the corners' own points the fit gives 7.47, 8.32 and 6.47 mV of sigma against the in-place 8.04, 8.06 and 7.48 mV. The in-place offset mean is 0.71, 0.36 and 0.80 mV, and memory_mv has an RMS of 0.158, 0.167 and 0.069 mV at tt, ss and ff (at most 0.59 mV on one draw), under a tenth of the offset sigma at every corner. Up to 17 of a point's 512 reads went against the sign of the bitline differential at sae, none by more than 14.0 mV, and the highest bitline level was 2.155 V, above the kit's 1.95 V model range. Read in reverse row order, the 32 tt draws gave one bit of 2,560 that differed from the forward order, at +12 mV on the bitlines (`doc/runs.rst`, Reverse-order read).
+
+The real-number model (`rtl/wavid_model.sv`) computes each pair's differential at sae as the difference of its two cells' read currents times the sense delay over the line capacitance, and decides it against the pair's in-place offset plus a seeded noise draw. The model bench takes its parameters at each corner from ngspice in the same run (128 read stacks, four extracted cores searched for their offsets in place, the settled sense delay and line capacitance, and a read-noise estimate from .noise of 0.9 to 2.3 mV), then runs 1,000 dies through the sequencer in Icarus. The agree bench reads one die on transistors and measures, in the same run but apart from the read, each cell's current with its bitline held, the line capacitance, the sense delay and the offset, and feeds them to the model with noise off. `doc/datasheet.rst` gives the model's parameters, the noise estimate, the planted faults and the plots. The figures marked outside CI were made with `signoff sim` on the files of commit 19ffc45; the clean-clone CI run of that commit runs them all.
 
 ## Ports
 
@@ -89,7 +96,7 @@ make test
 
 `bash .ci/run` is what CI runs: it installs what it needs, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Each bench also has its own target (`make pair CORNER=ss SAMPLES=4`).
 
-The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 with pytest, GNU make, KLayout with its Python module, Magic and netgen, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row, cell or fault is still open it ends in SIGNOFF OPEN, and `signoff/pending` says what is open and why.
+The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 with pytest, GNU make, KLayout with its Python module, Magic and netgen, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification from the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. While any row, cell or fault is still open it ends in SIGNOFF OPEN, and `signoff/pending` says what is open and why.
 
 ## CPU time
 
@@ -106,15 +113,20 @@ The CI run makes 309 runs for the locked and own rows: 96 pair, 96 offset, 8 rea
 | sleep | 1 | 54 s | 0.9 |
 | whole `bash .ci/run` | | 101 min 37 s of wall time | |
 
+Since that run the pair bench's fine window ends 1.5 ns past the latest sae instead of 4.5 ns, and the macro's windows cover 10.8 ns after the clock rise at tt and ff and 18 ns at ss instead of 18 and 28.8 ns (`doc/runs.rst`, Shorter step windows). That takes about 8 % of a pair pass's time points and about 10 % of the macro's. The commit after it adds 32 agree runs (about 146 s each with two at once), 6 model runs of the hd row and 3 nominal ones of the response row (about 110 and 36 s), the logic, reset and flow benches (the flow about 3 minutes on 2 threads), and the reruns of the two new planted faults, the 6 hd runs among them.
+
 ## Files
 
 | Path | Contents |
 | --- | --- |
 | `spice/` | one block a file, hand-written on nfet_01v8 and pfet_01v8 |
 | `rtl/wavid_seq.sv` | sequencer |
-| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, `pair_fixture.inc` (the column pair and shared blocks that the pair, offset, settle and pattern benches read), `pair_steps.inc` (the pair bench's step windows), `offset_fit.py` (a probit fit of the offset from the pair bench's reads) and `crossings.toml`, the corners of `make crossings` |
+| `rtl/wavid_model.sv` | real-number model of the macro, driven by the sequencer unchanged |
+| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, `pair_fixture.inc` (the column pair and shared blocks that the pair, offset, settle, pattern and agree benches read), `pair_steps.inc` (the pair bench's step windows), `offset_fit.py` (a probit fit of the offset from the pair bench's reads) and `crossings.toml`, the corners of `make crossings` |
+| `benches/model/`, `benches/agree/` | command benches of the model: its parameters from ngspice at the corner and 1,000 model dies in Icarus (model), and one die's transistor reads against the model fed with that die's own measured currents, capacitance, sense delay and offset (agree) |
+| `benches/logic/`, `benches/flow/` | the sequencer's self-checking testbench and reset test around the model, and the stock OpenROAD flow (sky130hd) with the design's own `config.mk` and SDC |
 | `benches/blocks/` | block design benches, run by make and held to no row |
 | `layout/` | `wavid_core.py`, which draws the column-pair core (`make layout` writes `build/gds/wavid_core.gds`), and `plot_core.py`, which made `doc/wavid_core_layout.png` |
 | `signoff/` | `wavid.limits.toml` and `core.limits.toml` (locked), `wavid.toml` (cells, benches, faults), `core.toml` (the drawn core) and `pending` |
-| `tests/` | tests of the post scripts and of `benches/offset_fit.py`; `tests/faults/` holds the planted faults |
-| `doc/` | design review, design failures and recorded runs |
+| `tests/` | tests of the post scripts and the benches' parsers; `tests/faults/` holds the planted faults |
+| `doc/` | datasheet (`datasheet.rst`) and its plots, made by `plots.py` from a run's output folder; design review, design failures and recorded runs |
