@@ -127,10 +127,8 @@ while pass < 5
   let probe_first = (probe_sense - probe_clock) * 1e9
   let probe_last = probe_first * settle_ratio
 
-  * fine window from the clock rise to 1.5 ns past the latest sae, corners 0.9 ns apart
-  * Past that the latch has decided. Against a 0.1 ns step cap over every read (tt, draw 1), this window
-  * and one to 4.5 ns past sae both gave every bit alike and differentials within 0.63 mV RMS.
-  let fine_last = ceil((probe_last + 1.5) / 3.6) - 1
+  * fine window from the clock rise to 4.5 ns past the latest sae, corners 0.9 ns apart
+  let fine_last = ceil((probe_last + 4.5) / 3.6) - 1
   if fine_last > 7
     let fine_last = 7
   end

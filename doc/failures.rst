@@ -158,3 +158,8 @@ Model differential from settled currents
 ----------------------------------------
 
 The first agree bench fed the model each cell's settled current, the hold source's mean from 1 ns after the word line crossed 0.2 V to 0.5 ns before sae. In two draws at tt (``signoff sim signoff/wavid.toml agree --corner tt --samples 2``) every bit matched, but the model's differential came out 12 to 19 % above rbl_a - rbl_b at sae on every read, and the RMS error was 0.19 of the RMS differential, over the 0.15 of the own row agree_dv. Row 4 of draw 1 was read again by hand with the nodes saved. The line capacitance from the bench current (32.3 fF) and the sense delay gave the gain of a trim current within 3 %, and holding the bitlines 0.15 V lower cut the differential current by 3 %, so neither explained the excess. The settled level leaves out the word line's rise, during which the stacks carry less than their settled current but the read already integrates. The bench now takes each cell's current as its hold source's mean from the word line's 0.2 V crossing to sae, still on held bitlines and apart from the read. With that change the same two draws gave an error of 0.124 and 0.111, and the model's differential is still about 11 % above the read's. What sets that remainder is not yet shown.
+
+Pair window shorter than the latch check
+----------------------------------------
+
+To save time points, the pair bench's fine window was made to end 1.5 ns past the latest sae instead of 4.5 ns. Hand reruns of one draw compared only its rows (bits, differentials and sense delays, all unchanged within 0.45 mV) and did not run ``benches/pair_post.py``, which fails a read whose sae leaves less than 3 ns of fine window for the latch. In the clean-clone CI run of 19ffc45, 88 of the 96 pair runs failed that check (ff sample 1: sae 4.22 ns after the clock rise in a 7.2 ns window), so the rows that the pair bench feeds failed too. The window ends 4.5 ns past the latest sae again.

@@ -113,7 +113,7 @@ The CI run makes 309 runs for the locked and own rows: 96 pair, 96 offset, 8 rea
 | sleep | 1 | 54 s | 0.9 |
 | whole `bash .ci/run` | | 101 min 37 s of wall time | |
 
-Since that run the pair bench's fine window ends 1.5 ns past the latest sae instead of 4.5 ns, and the macro's windows cover 10.8 ns after the clock rise at tt and ff and 18 ns at ss instead of 18 and 28.8 ns (`doc/runs.rst`, Shorter step windows). That takes about 8 % of a pair pass's time points and about 10 % of the macro's. The commit after it adds 32 agree runs (about 146 s each with two at once), 6 model runs of the hd row and 3 nominal ones of the response row (about 110 and 36 s), the logic, reset and flow benches (the flow about 3 minutes on 2 threads), and the reruns of the two new planted faults, the 6 hd runs among them.
+Since that run the macro's windows cover 10.8 ns after the clock rise at tt and ff and 18 ns at ss instead of 18 and 28.8 ns (`doc/runs.rst`, Shorter step windows), which took about 10 % of its time points and no measurable time. A shorter pair window was tried and taken back, because it broke the pair bench's own latch check. The commit after it adds 32 agree runs (about 146 s each with two at once), 6 model runs of the hd row and 3 nominal ones of the response row (about 110 and 36 s), the logic, reset and flow benches (the flow about 3 minutes on 2 threads), and the reruns of the two new planted faults, the 6 hd runs among them.
 
 ## Files
 
