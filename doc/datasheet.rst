@@ -287,7 +287,7 @@ Rows marked own are the project's additions, and their limits are not the specif
      - extracted core
    * - agree
      - at least 0.95
-     - 1 and 1 (2 draws, outside CI)
+     - 0.990, mean over 32 draws (CI clone run of 19ffc45)
      - tt (32 draws)
      - agree bench
      - model and extracted core
@@ -347,7 +347,7 @@ Rows marked own are the project's additions, and their limits are not the specif
      - routed sequencer
    * - agree_dv (own)
      - at most 0.15
-     - 0.124 and 0.111 (2 draws, outside CI)
+     - 0.115, mean over 32 draws (CI clone run of 19ffc45)
      - tt (32 draws)
      - agree bench
      - model and extracted core
@@ -530,7 +530,7 @@ Agreement with the transistors
 
 The agree bench (``benches/agree``) reads one column pair as the pair bench does, at tt over 32 draws. In the same netlist and run it measures each cell's read current in a separate pass with the bitline held at the precharge level, never from the read's own slope, and the line capacitance, the sense delay and the in-place offset. The model with noise off then reads the same die. The agree row holds the fraction of matching bits to at least 0.95. The bench also prints the RMS error of the model's dv against rbl_a - rbl_b at sae, and the match over the reads within three offset sigmas. A cell's current is its hold source's mean from the word line's 0.2 V crossing to sae, so that the word line's rise counts as it does in a read (``doc/failures.rst``, Model differential from settled currents).
 
-In two draws at tt (``signoff sim signoff/wavid.toml agree --corner tt --samples 2``, outside CI) the model matched all 16 bits of both. Its differential had an RMS error of 0.124 and 0.111 of the RMS differential (76.6 and 128.4 mV), against the own row's 0.15, and ran about 11 % above the transistors' on every read. The mean read currents were 1219 and 1516 nA, the line capacitance 32.3 fF, the word line to sae delay 4.91 and 4.15 ns, and the in-place offsets -3.51 and -5.90 mV. Five reads fell within 24 mV of their offset, and the model matched them all.
+In two draws at tt (``signoff sim signoff/wavid.toml agree --corner tt --samples 2``, outside CI) the model matched all 16 bits of both. Its differential had an RMS error of 0.124 and 0.111 of the RMS differential (76.6 and 128.4 mV), against the own row's 0.15, and ran about 11 % above the transistors' on every read. The mean read currents were 1219 and 1516 nA, the line capacitance 32.3 fF, the word line to sae delay 4.91 and 4.15 ns, and the in-place offsets -3.51 and -5.90 mV. Five reads fell within 24 mV of their offset, and the model matched them all. In the clean-clone CI run of 19ffc45 the 32 draws at tt gave a match of 0.990 on average (lowest 0.9375) and an RMS error of 0.115 on average (highest 0.159).
 
 Supply current and energy
 -------------------------
