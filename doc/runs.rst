@@ -1472,4 +1472,4 @@ One pair run of the clean-clone CI run of 7561922 (tt, seed 1) was run again by 
 
 A fine window ending 1.5 ns past the latest sae, where it ends 4.5 ns past it, was tried. The five passes took 3,045 to 3,280 time points against 3,275 to 3,544. Every bit of the 80 reads was the same, the differentials at sae moved by at most 0.45 mV (0.074 mV RMS), and sense delays by at most 22 ps. Against a reference run of the same die with every step at most 0.1 ns, the differentials of both versions differed by 0.63 mV RMS and at most 2.6 mV, and every bit was the same. These hand runs did not run ``benches/pair_post.py``, which requires 3 ns of fine window after every read's sae for the latch. In the clean-clone CI run of 19ffc45, which carried the shorter window, 88 of the 96 pair runs failed that check (``doc/failures.rst``), so the window ends 4.5 ns past the latest sae again. Dropping the sharp window as well saved another 13 % of the time points, but moved sense delays by up to 176 ps and differentials by up to 3.5 mV, so the sharp window stays. ``.option noopiter`` left every figure equal and saved 1.3 % of the iterations, and was not kept.
 
-In the macro the fine windows covered 18 ns at tt and ff and 28.8 ns at ss after each clock rise, against a latest sae of 5.8, 10.3 and 3.9 ns at tt, ss and ff in the CI run of 7561922. A profile of the first 3 us of tt seed 1 gave about 320 time points a read cycle and 195 an idle one, of which about 40 a cycle fell in the window after the read's decision. The windows now cover 10.8 ns at tt and ff and 18 ns at ss, and macro_post.py still counts as an error any read whose sae comes within 3 ns of the window's end. The same 3 us took 7,152 accepted time points against 8,119, but 469 s of analysis against 450 s on a loaded machine, and the six macro runs of the clean-clone CI run of 19ffc45 took 44 to 46 minutes at tt and ff, against 45 to 47 minutes in the run of 7561922, with 0 errors and no coarse read. The points left out were cheap ones in quiet stretches.
+In the macro the fine windows covered 18 ns at tt and ff and 28.8 ns at ss after each clock rise, against a latest sae of 5.8, 10.3 and 3.9 ns at tt, ss and ff in the CI run of 7561922. A profile of the first 3 us of tt seed 1 gave about 320 time points a read cycle and 195 an idle one, of which about 40 a cycle fell in the window after the read's decision. The windows now cover 10.8 ns at tt and ff and 18 ns at ss, and macro_post.py still counts as an error any read whose sae comes within 3 ns of the window's end. The same 3 us took 7,152 accepted time points against 8,119, but 469 s of analysis against 450 s on a loaded machine, and the six macro runs of the clean-clone CI run of 19ffc45 took 44 to 46 minutes at tt and ff, against 45 to 47 minutes in the run of 7561922, with 0 errors and no coarse read. Why the time did not fall with the time points is not shown.
