@@ -269,7 +269,7 @@ Rows marked own are the project's additions, and their limits are not the specif
      - model
    * - energy
      - at most 1 pJ
-     - 0.941 to 0.955 pJ
+     - 0.941 to 0.955 pJ, for a read that repeats its row
      - tt (4 draws)
      - CI clone run, read
      - extracted core
@@ -537,6 +537,8 @@ Supply current and energy
 
 The energy per bit is the pair's supply charge over one 100 ns read cycle, starting at the falling clock edge, plus an eighth of the shared blocks' (bias, timing, decoder and word-line drivers), times the supply. The precharge column is the pair's draw while the clock is low, which also holds the reset of the sense amplifier and the enable drivers.
 
+The read bench reads row 0 twice with raddr held, so its figures are for a read that repeats the row and the bit of the read before it, as four of every five reads of a key do. A read of another row also switches the decoder's address buffers and predecode, and a pair whose bit changes also switches its output latch, so such a read draws more. In runs outside CI at tt on the extracted core, a second read of another row drew 1.046 to 1.110 pJ in the read bench wherever the pair's bit changed, and the whole macro reading rows 0 to 15 in turn drew 1.006 to 1.022 pJ a bit from vdd on four dies. A sequence that changes row on every read therefore exceeds 1 pJ a bit at tt. The energy row is met over the key's own pattern of five reads a row, for which the same macro drew 0.960 to 0.973 pJ a bit.
+
 .. list-table::
    :header-rows: 1
 
@@ -571,7 +573,7 @@ The energy per bit is the pair's supply charge over one 100 ns read cycle, start
      -
      - outside CI, read
 
-Every figure comes from the extracted core with the schematic decoder and shared blocks. The runs outside CI used the same design as the CI clone run (``doc/runs.rst``, Word-line loads at the drawn pitch and the settling bias). The energy row is held at tt only. A balanced pair, as on the nominal die, decides slowest and draws the most. At tt, reading a row every cycle draws about 42 uA from vdd on average (eight bits at 0.95 pJ every 100 ns at 1.8 V). No bench has measured the energy of the wake or of the write.
+Every figure comes from the extracted core with the schematic decoder and shared blocks. The runs outside CI used the same design as the CI clone run (``doc/runs.rst``, Word-line loads at the drawn pitch and the settling bias). The energy row is held at tt only. At tt, reading the same row every cycle draws about 42 uA from vdd on average (eight bits at 0.95 pJ every 100 ns at 1.8 V). No bench has measured the energy of the wake or of the write.
 
 With sleep high the macro draws 14.0 nA at ff, 1.98 V, 85 C (CI clone run, sleep bench, extracted core). The bench runs a 500 us transient, 5.35 times the vvdd decay constant of 93 us, and averages the current over the last decay constant, by which time vvdd has fallen to 0.099 V.
 
@@ -610,7 +612,7 @@ sleep high turns the header off. dout is forced to 0 by isolation gates on vdd, 
 Wake
 ~~~~
 
-The sequencer waits 8 cycles after clearing sleep before the first write. In the macro bench of the CI clone run the first read after the wake found vrwl within 0.6 % of its level at the last key read and vvdd within 8 mV of vdd, at every corner. The write of every cell at once pulls vvdd down. In the header bench a 16 mA, 1 ns pulse in place of the write took vvdd as low as 0.456 V (ss_res_low), and vvdd was back within 0.3 mV of the supply 100 ns later at every crossing (schematic, ``doc/runs.rst``, Crossings). Once reads follow each other, each word-line charge draws on the reference current, and the bias settles within about five reads, with sae up to 1.1 ns later than on the first read (settle bench on the nominal die, extracted core, ``doc/runs.rst``, Word-line loads at the drawn pitch and the settling bias). The macro bench, whose first reads follow the write directly, read without error at every corner.
+The sequencer waits 8 cycles after clearing sleep before the first write. In the macro bench of the CI clone run, whose key wakes shortly after the memory test, the first read found vrwl within 0.6 % of its level at the last key read and vvdd within 8 mV of vdd, at every corner. After power-up or a long sleep the first reads find vrwl at its static level, which the settle bench puts 1.2 % above the settled level at ss, 1.62 V, 0 C. The write of every cell at once pulls vvdd down. In the header bench a 16 mA, 1 ns pulse in place of the write took vvdd as low as 0.456 V (ss_res_low), and vvdd was back within 0.3 mV of the supply 100 ns later at every crossing (schematic, ``doc/runs.rst``, Crossings). Once reads follow each other, each word-line charge draws on the reference current, and the bias settles within about five reads, with sae up to 1.1 ns later than on the first read (settle bench on the nominal die, extracted core, ``doc/runs.rst``, Word-line loads at the drawn pitch and the settling bias). The macro bench, whose first reads follow the write directly, read without error at every corner.
 
 Rewrite after sleep
 ~~~~~~~~~~~~~~~~~~~
