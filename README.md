@@ -34,7 +34,7 @@ The column-pair core is drawn (`layout/wavid_core.py`), and every bench that hol
 | ber_1v62_0c, ber_1v62_85c, ber_1v98_0c, ber_1v98_85c | 10 % | 0.59, 0.59, 0.20, 0.39 % at worst (means over 32 draws, every corner) | CI clone run, pair | extracted core | met |
 | ber_stretch rows | 6 % | as above | CI clone run | extracted core | met (stretch) |
 | ones at tt | 0.40 to 0.60 | 0.496 | CI clone run, pair | extracted core | met |
-| energy at tt | 1 pJ | 0.941 to 0.955 pJ (0.999 pJ on the nominal die, 1.47 to 1.50 pJ at ff with mismatch, outside CI), for a read that repeats its row. A sequence that changes row on every read exceeds 1 pJ (outside CI). | CI clone run, read, 4 samples | extracted core | met |
+| energy at tt | 1 pJ | 0.941 to 0.955 pJ (0.999 pJ on the nominal die, 1.47 to 1.50 pJ at ff with mismatch, outside CI), for a read that repeats its row. A sequence that changes row on every read exceeds 1 pJ from vdd (outside CI). | CI clone run, read, 4 samples | extracted core | met |
 | sleep at ff | 150 nA | 14.0 nA | CI clone run, sleep | extracted core | met |
 | cycle at ss | 200 ns | 10.5 to 12.6 ns | CI clone run, read, 4 samples | extracted core | met |
 | core_cycle (drawn core alone, ss) | 200 ns | 52.4 ns, area 1688 um2 | CI clone run, `signoff/core.toml` | extracted core | met |
