@@ -537,7 +537,7 @@ Supply current and energy
 
 The energy per bit is the pair's supply charge over one 100 ns read cycle, starting at the falling clock edge, plus an eighth of the shared blocks' (bias, timing, decoder and word-line drivers), times the supply. The precharge column is the pair's draw while the clock is low, which also holds the reset of the sense amplifier and the enable drivers.
 
-The read bench reads row 0 twice with raddr held, so its figures are for a read that repeats the row and the bit of the read before it, as four of every five reads of a key do. A read of another row also switches the decoder's address buffers and predecode, and a pair whose bit changes also switches its output latch, so such a read draws more. In runs outside CI at tt on the extracted core, a second read of another row drew 1.046 to 1.110 pJ in the read bench wherever the pair's bit changed, and the whole macro reading rows 0 to 15 in turn drew 1.006 to 1.022 pJ a bit from vdd on four dies (0.991 and 1.002 pJ on two of them from vvdd alone, the supply counted in the table below). A sequence that changes row on every read therefore exceeds 1 pJ a bit at tt from vdd, and comes within 1 % of it from vvdd alone. The energy row is met over the key's own pattern of five reads a row, for which the same macro drew 0.960 to 0.973 pJ a bit from vdd.
+The read bench reads row 0 twice with raddr held, so its figures are for a read that repeats the row and the bit of the read before it, as four of every five reads of a key do. A read of another row also switches the decoder's address buffers and predecode, and a pair whose bit changes also switches its output latch, so such a read draws more. In runs outside CI at tt on the extracted core, a second read of another row drew 1.046 to 1.110 pJ in the read bench wherever the pair's bit changed, and the whole macro reading rows 0 to 15 in turn drew 1.006 to 1.022 pJ a bit from vdd on four dies (0.991 and 1.002 pJ on two of them from vvdd alone, the supply counted in the table below). A sequence that changes row on every read therefore exceeds 1 pJ a bit at tt from vdd, and on one of the two dies from vvdd alone. The energy row is met over the key's own pattern of five reads a row, for which the same macro drew 0.960 to 0.973 pJ a bit from vdd.
 
 .. list-table::
    :header-rows: 1
