@@ -7,9 +7,11 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import agree_analysis as analysis  # noqa: E402
 from agree_analysis import AgreeError  # noqa: E402
+from spice_log import SpiceLogError, fallbacks  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 HERE = pathlib.Path(__file__).resolve().parent
@@ -43,11 +45,15 @@ def run_spice(folder, settings):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, stdout=handle,
                                 stderr=subprocess.STDOUT)
     lines = log.read_text().splitlines()
-    errors = [line for line in lines if line.lower().startswith("error") or "failed" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise AgreeError(f"{log}: ngspice exit {result.returncode}; {' | '.join(errors[:3])}")
+    if result.returncode != 0:
+        raise AgreeError(f"{log}: ngspice exit {result.returncode}")
+    try:
+        count = fallbacks(lines)
+    except SpiceLogError as error:
+        raise AgreeError(f"{log}: {error}") from error
     if "agree deck done" not in lines:
         raise AgreeError(f"{log}: the deck did not finish")
+    return count
 
 
 def table(folder, name, columns, count=None, text_columns=1):
@@ -79,7 +85,7 @@ def main():
     vdd = float(settings["SIGNOFF_VDD"])
     temp = float(settings["SIGNOFF_TEMP"])
 
-    run_spice(folder, settings)
+    op_fallbacks = run_spice(folder, settings)
     passes = table(folder, "agree_passes.txt", analysis.PASS_COLUMNS)
     analysis.check_passes(passes, vdd, temp)
     reads = table(folder, "agree_read.txt", analysis.READ_COLUMNS, analysis.ROWS, 0)
@@ -106,6 +112,7 @@ def main():
     print(f"sense_ns = {1e9 * delay:.5g}")
     print(f"line_cap_ff = {1e15 * capacitance:.5g}")
     print(f"trim_reads = {len(trim_rows)}")
+    print(f"op_fallbacks = {op_fallbacks}")
 
 
 if __name__ == "__main__":

@@ -8,12 +8,14 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model_analysis import (  # noqa: E402
     COLUMNS, ModelBenchError, TrimSearch, aliasing_sigma, check_spread, die_text, draw_die, error_rate, inter_distance,
     intra_distance, lognormal_moments, marked_values, normal_moments, read_bit, read_keys, read_noise_table,
     seeded_generator, uniformity, window_variance,
 )
+from spice_log import SpiceLogError, fallbacks  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 HERE = pathlib.Path(__file__).resolve().parent
@@ -70,6 +72,8 @@ class Run:
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
         self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        # operating points that ngspice reached only by gmin or source stepping, over every deck of the run
+        self.op_fallbacks = 0
 
     def deck(self, name, title, body):
         path = self.folder / name
@@ -91,10 +95,18 @@ class Run:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.environment,
                                     stdout=handle, stderr=subprocess.STDOUT)
         lines = log.read_text().splitlines()
-        errors = [line for line in lines if line.lower().startswith("error") or "failed!" in line]
-        if result.returncode != 0 or errors:
-            raise ModelBenchError(f"{log}: ngspice exit {result.returncode}; {' | '.join(errors[:3])}")
+        if result.returncode != 0:
+            raise ModelBenchError(f"{log}: ngspice exit {result.returncode}")
+        self.op_fallbacks += checked_fallbacks(lines, log)
         return lines
+
+
+def checked_fallbacks(lines, source):
+    """Operating points that converged only by a stepping; a failed analysis fails the run."""
+    try:
+        return fallbacks(lines)
+    except SpiceLogError as error:
+        raise ModelBenchError(f"{source}: {error}") from error
 
 
 class Spice:
@@ -103,6 +115,7 @@ class Spice:
     MARK = "@@end"
 
     def __init__(self, run, deck, log):
+        self.run = run
         self.log = open(log, "w")
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=run.folder,
                                         env=run.environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -125,10 +138,7 @@ class Spice:
             if line.strip() == self.MARK:
                 break
             lines.append(line)
-        errors = [line.strip() for line in lines
-                  if line.lstrip().lower().startswith("error") or "failed!" in line]
-        if errors:
-            raise ModelBenchError("ngspice: " + " | ".join(errors[:3]))
+        self.run.op_fallbacks += checked_fallbacks(lines, "ngspice")
         return lines
 
     def close(self):
@@ -622,6 +632,7 @@ def figures(run):
     values["precharge_v"] = array["precharge_level"]
     values["cm_sae_v"] = array["common_mode"]
     values["array_reads"] = array["reads"]
+    values["op_fallbacks"] = run.op_fallbacks
     values["noise_stack_mv_est"] = noise["stack"] * 1e3
     values["noise_pair_mv_est"] = noise["pair"] * 1e3
     values["noise_sigma_mv_est"] = noise["sigma"] * 1e3

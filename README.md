@@ -54,7 +54,7 @@ The column-pair core is drawn (`layout/wavid_core.py`), and every bench that hol
 
 The cell differential over the in-place offset at each point (RMS of rbl_a - rbl_b at sae over each die's 16 reads, mean over 32 draws, over the corner's in-place offset sigma, CI clone run) is 9.0 to 12.6 at tt, 10.3 to 14.6 at ss and 8.4 to 11.5 at ff. It falls under 10 at tt, 1.62 V, 85 C (9.0; 10.1 against the offset of a probit fit of the pair bench's own reads there, `benches/offset_fit.py`) and at ff, 1.62 V, 85 C (8.4; 9.2 by the fit), and is nowhere under 3. At the corners' own points the fit gives 7.47, 8.32 and 6.47 mV of sigma against the in-place 8.04, 8.06 and 7.48 mV. The in-place offset mean is 0.71, 0.36 and 0.80 mV, and memory_mv has an RMS of 0.158, 0.167 and 0.069 mV at tt, ss and ff (at most 0.59 mV on one draw), under a tenth of the offset sigma at every corner. Up to 17 of a point's 512 reads went against the sign of the bitline differential at sae, none by more than 14.0 mV, and the highest bitline level was 2.155 V, above the kit's 1.95 V model range. Read in reverse row order, the 32 tt draws gave one bit of 2,560 that differed from the forward order, at +12 mV on the bitlines (`doc/runs.rst`, Reverse-order read).
 
-The real-number model (`rtl/wavid_model.sv`) computes each pair's differential at sae as the difference of its two cells' read currents times the sense delay over the line capacitance, and decides it against the pair's in-place offset plus a seeded noise draw. The model bench takes its parameters at each corner from ngspice in the same run (128 read stacks, four extracted cores searched for their offsets in place, the settled sense delay and line capacitance, and a read-noise estimate from .noise of 0.9 to 2.3 mV), then runs 1,000 dies through the sequencer in Icarus. The agree bench reads one die on transistors and measures, in the same run but apart from the read, each cell's current with its bitline held, the line capacitance, the sense delay and the offset, and feeds them to the model with noise off. `doc/datasheet.rst` gives the model's parameters, the noise estimate, the planted faults and the plots. The figures marked outside CI were made with `signoff sim` on the files of commit 19ffc45; the clean-clone CI run of that commit runs them all.
+The real-number model (`rtl/wavid_model.sv`) computes each pair's differential at sae as the difference of its two cells' read currents times the sense delay over the line capacitance, and decides it against the pair's in-place offset plus a seeded noise draw. The model bench takes its parameters at each corner from ngspice in the same run (128 read stacks, four extracted cores searched for their offsets in place, the settled sense delay and line capacitance, and a read-noise estimate from .noise of 0.9 to 2.3 mV), then runs 1,000 dies through the sequencer in Icarus. The agree bench reads one die on transistors and measures, in the same run but apart from the read, each cell's current with its bitline held, the line capacitance, the sense delay and the offset, and feeds them to the model with noise off. Both benches fail on an ngspice error, a failed measurement or an operating point that failed, and print op_fallbacks, the number of operating points that ngspice reached only by gmin or source stepping (`benches/spice_log.py`); a stepping that completes ends at the circuit's own gmin and sources, so such a point is the circuit's. Runs at tt with `signoff sim` outside CI printed 13 in each of two agree runs, 8 in each of two model runs and 2 in the model run without mismatch. `doc/datasheet.rst` gives the model's parameters, the noise estimate, the planted faults and the plots. The figures marked outside CI were made with `signoff sim` on the files of commit 19ffc45; the clean-clone CI run of that commit runs them all.
 
 ## Ports
 
@@ -122,7 +122,7 @@ Since that run the macro's windows cover 10.8 ns after the clock rise at tt and 
 | `spice/` | one block a file, hand-written on nfet_01v8 and pfet_01v8 |
 | `rtl/wavid_seq.sv` | sequencer |
 | `rtl/wavid_model.sv` | real-number model of the macro, driven by the sequencer unchanged |
-| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, `pair_fixture.inc` (the column pair and shared blocks that the pair, offset, settle, pattern and agree benches read), `pair_steps.inc` (the pair bench's step windows), `offset_fit.py` (a probit fit of the offset from the pair bench's reads) and `crossings.toml`, the corners of `make crossings` |
+| `benches/` | the benches that the locked rows name (pair, offset, read, sleep, macro), their post scripts, `pair_fixture.inc` (the column pair and shared blocks that the pair, offset, settle, pattern and agree benches read), `pair_steps.inc` (the pair bench's step windows), `offset_fit.py` (a probit fit of the offset from the pair bench's reads), `spice_log.py` (the failures and stepping fallbacks in an ngspice log, for the model and agree benches) and `crossings.toml`, the corners of `make crossings` |
 | `benches/model/`, `benches/agree/` | command benches of the model: its parameters from ngspice at the corner and 1,000 model dies in Icarus (model), and one die's transistor reads against the model fed with that die's own measured currents, capacitance, sense delay and offset (agree) |
 | `benches/logic/`, `benches/flow/` | the sequencer's self-checking testbench and reset test around the model, and the stock OpenROAD flow (sky130hd) with the design's own `config.mk` and SDC |
 | `benches/blocks/` | block design benches, run by make and held to no row |
