@@ -50,6 +50,11 @@ ibench xpair.rbl_a 0 pwl(1 0 1.1 0 1.2 0 1.3 0)
 ithermometer 0 thermometer 1m
 rthermometer thermometer 0 1k tc1=1m
 .csparam plan_vdd={vdd}
+* 1 adds the search after a forced zero, whose trip point less the one after a forced one is the
+* comparator's memory (signoff sim signoff/wavid.toml offset --at memory=1); no row reads it, so CI leaves
+* it out
+.param memory=0
+.csparam memory={memory}
 
 * step control
 * corners from the word line's rise to past the decision, so that neither the timing block's detector
@@ -162,7 +167,7 @@ let fine_offsets = fine_offsets - 0.4e-9
 compose forced_offsets values 0 0.4e-9 0.8e-9 1.2e-9
 let forced_offsets = forced_offsets - 0.4e-9
 
-* search in bench current, search 1 after a forced one and then search 0 after a forced zero
+* search in bench current, search 1 after a forced one and then, with memory=1, search 0 after a forced zero
 * the bracket runs from a current that read one (lower) to one that read zero (higher)
 let search = 1
 let trials = 0
@@ -177,7 +182,9 @@ let trial_cm = 0 * vector(max_trials)
 let trial_drop = 0 * vector(max_trials)
 * first target as a differential at sae, turned into a current with the gain
 let first_dv = -3e-3
-let tolerance_dv = 0.2e-3
+* a bracket under 0.5 mV leaves at most 0.25 mV of error at its middle, 0.14 mV RMS against an offset sigma
+* of 7.5 to 8.1 mV (CI run of 7561922), which it moves by under 0.01 mV
+let tolerance_dv = 0.5e-3
 let force_dv = 0.1
 * regeneration time constant of the distance estimate
 let tau = 0.2e-9
@@ -460,6 +467,10 @@ while done = 0
             let cm_one = trip_cm
             let drop_one = trip_drop
             let one_bracket = width
+            if memory = 0
+              let done = 1
+              break
+            end
             * after a forced zero, start from this bracket's ends
             let target_current = one_current
             let step_current = width
@@ -535,16 +546,18 @@ end
 
 if failed = 0
   let offset_mv = trip_one * 1e3
-  let offset_after_zero_mv = trip_zero * 1e3
-  let memory_mv = (trip_one - trip_zero) * 1e3
   let cm_sae_v = cm_one
   let drop_sae_v = drop_one
   let resolution_mv = max(abs(one_bracket * gain), abs(zero_bracket * gain)) * 1e3
   let reads = read + 1
   let trial_drift_ns = last_trial_ns - first_trial_ns
   echo "offset_mv = $&offset_mv"
-  echo "offset_after_zero_mv = $&offset_after_zero_mv"
-  echo "memory_mv = $&memory_mv"
+  if memory = 1
+    let offset_after_zero_mv = trip_zero * 1e3
+    let memory_mv = (trip_one - trip_zero) * 1e3
+    echo "offset_after_zero_mv = $&offset_after_zero_mv"
+    echo "memory_mv = $&memory_mv"
+  end
   echo "cm_sae_v = $&cm_sae_v"
   echo "drop_sae_v = $&drop_sae_v"
   echo "resolution_mv = $&resolution_mv"

@@ -72,4 +72,7 @@ xn q d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 .ends
 
 * gear with klu, because trapezoidal steps ring on the sense and word-line edges
-.option method=gear klu
+* noopiter goes straight to dynamic gmin stepping: direct Newton from the .ic state took about 100
+* iterations and failed in every operating point tried, and skipping it left the operating point equal
+* to the printed digits (pair and macro decks, tt seed 1) in about half the time
+.option method=gear klu noopiter

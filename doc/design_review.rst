@@ -181,7 +181,7 @@ With the core drawn and extracted, the design was read again from its netlists, 
      - The input drains have no reset, so after a decision one starts the precharge near vss and the other a threshold below vvdd, and the next decision may lean on the last one. A reverse-order read changed 2 of 1,280 bits.
      - medium
      - Two 0.42/0.15 PMOS, one each side, join drain_a and drain_b while sae is low. The drains are not reset to vvdd, which keeps the decision at low common mode.
-     - offset bench (``memory_mv``, RMS 0.158, 0.167 and 0.069 mV at tt, ss and ff in the clean-clone CI run of 7561922); reverse-order read of 32 draws at tt in ``doc/runs.rst`` (1 bit of 2,560 differs)
+     - offset bench (``memory_mv``, RMS 0.158, 0.167 and 0.069 mV at tt, ss and ff in the clean-clone CI run of 7561922; run with ``--at memory=1`` since CI left it out); reverse-order read of 32 draws at tt in ``doc/runs.rst`` (1 bit of 2,560 differs)
    * - X6
      - The highest bitline level, 2.07 V at ff, 1.98 V, 0 C from the precharge release, is above the kit's 1.95 V model range for nfet_01v8, as is the 1.98 V supply itself.
      - low
@@ -201,7 +201,7 @@ With the core drawn and extracted, the design was read again from its netlists, 
      - A row without samples runs on the kit's plain models, so the model bench's 1,000 instances would come from identical dies, and a fault in the offset would have no spread to act on.
      - high
      - The hd row has two samples at each corner, and the model bench exits with an error when mismatch is on and its draws show no spread. The slip that moves a figure of the model is planted in ``layout/wavid_core.py``, because the benches simulate the core's extraction, and the model bench measures its offsets in place on four extracted cores.
-     - model bench (hd row, two samples a corner); the planted fault ``tests/faults/lift_b_missing.patch`` (rbl_b's lift capacitor left out) moved the offset mean to -212 to -266 mV and hd_mean to 0.03 to 0.18 at tt, ss and ff, in runs outside CI on a patched copy
+     - model bench (hd row, two samples a corner); the planted fault ``tests/faults/lift_b_missing.patch`` (rbl_b's lift capacitor left out) moved the offset mean to -212 to -266 mV and hd_mean to 0.03 to 0.18 at tt, ss and ff, in runs outside CI on a patched copy, and to 0.033 to 0.184 in the fault phase of the clean-clone CI run of c6d1601; CI now plants it against LVS of the drawn core (``signoff/core.toml``), because the hd row's six reruns took up to 9.4 minutes there
    * - Y3
      - A cell current taken from the bitline slope is the read itself: slope times sense delay gives back rbl_a - rbl_b, so the per-read error is zero by construction and the bit match passes with no comparator at all.
      - medium
@@ -268,4 +268,4 @@ Unless a row names another run, the numbers below come from the clean-clone CI r
      - 120/0.18, because a minimum-length header leaks about 44 nA/um at ff, 85 C.
    * - CPU per run on an idle core
      - pair 25 s, macro 25 min
-     - Missed. In the clean-clone CI run of 7561922, with eight runs on the machine, a pair run (five passes) took 231 s on average and a macro run 45 to 53 minutes, and the whole CI run 101.6 minutes, within CI's 120 but above the 80 aimed at. The same pair and macro simulations took 169 s and 40 to 48 minutes in the run of 860a583 on the same kind of machine (``README.md``, CPU time).
+     - Missed. In the clean-clone CI run of c6d1601, with eight runs on the machine, a pair run (five passes) took 271 s on average and a macro run 54 to 62 minutes, and the whole CI run 138.5 minutes, over CI's 120; the run of f446d8e, with the same benches, took 118 minutes. Three quarters of the analysis time goes to loading the devices (``README.md``, CPU time).

@@ -163,3 +163,10 @@ Pair window shorter than the latch check
 ----------------------------------------
 
 To save time points, the pair bench's fine window was made to end 1.5 ns past the latest sae instead of 4.5 ns. Hand reruns of one draw compared only its rows (bits, differentials and sense delays, all unchanged within 0.45 mV) and did not run ``benches/pair_post.py``, which fails a read whose sae leaves less than 3 ns of fine window for the latch. In the clean-clone CI run of 19ffc45, 88 of the 96 pair runs failed that check (ff sample 1: sae 4.22 ns after the clock rise in a 7.2 ns window), so the rows that the pair bench feeds failed too. The window ends 4.5 ns past the latest sae again.
+
+CI over its 120 minutes
+-----------------------
+
+The CI run of c6d1601 did not finish within CI's 7,200 s, and its clean-clone run here took 138 min 29 s, where that of f446d8e, with the same benches, had taken 117 min 58 s. The run folders show the cause: the rows' runs took 1,017 CPU minutes on eight cores (pair 433, macro 343, offset 143, agree 75), and the hd row's six model reruns for the planted fault ran on the two cores that signoff gives each of three faults, 9.4 minutes after the rows. The time goes to loading the kit's transistors, about 3.3 ms an iteration for the pair fixture and 16.8 ms for the macro (``README.md``, CPU time). What made the second run a sixth slower is not shown.
+
+The fix cuts what does not bear on a row: operating points skip the direct Newton attempt that always failed, the offset bench stops at a 0.5 mV bracket and leaves out the search after a zero, and the lift-capacitor fault is caught by LVS of the drawn core. The rows' own reads and steps are unchanged.

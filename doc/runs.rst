@@ -1438,7 +1438,7 @@ Of the pair's own 0.70 pJ at tt, the precharge half takes about 0.44 pJ, most of
 Offset measured in place
 ------------------------
 
-``benches/offset.sp`` reads row 0 of the pair fixture again and again in one transient, with every cell at one, and stops in each precharge half to set the next read. A bench current on rbl_a, from the word line's rise to its fall as a cell's would run, sets the differential at sae (about -0.15 mV/nA at tt). Two reads without current settle the bias, a forced read gives the current's gain, and then every trial read follows a read that the bench forces to one or to zero with about 100 mV. A search in current first widens its steps until the decisions bracket the trip point, then halves the bracket until it is under 0.2 mV at sae. ``offset_mv`` is rbl_a - rbl_b at sae (sae at 0.2 V, as in the pair bench) where the decision after a one flips, taken from a straight-line fit of the search's trials against current at the bracket's middle. A negative offset reads one with rbl_a below rbl_b. ``memory_mv`` is that trip point less the one after a zero, and ``cm_sae_v`` and ``drop_sae_v`` give the common mode at sae and its drop below vvdd. The first forced read's gain is guessed from the settle read's sense delay (1.5e5 V/A at 5.9 ns), and a forced read that reads the other value is repeated, up to three times, with the gain that it showed. A run fails when a read is still undecided at its end, a measure of a read finds nothing, a forced read still reads the other value after three repeats, a bracket inverts, or the search needs more than 12 trials a search or 56 reads.
+``benches/offset.sp`` reads row 0 of the pair fixture again and again in one transient, with every cell at one, and stops in each precharge half to set the next read. A bench current on rbl_a, from the word line's rise to its fall as a cell's would run, sets the differential at sae (about -0.15 mV/nA at tt). Two reads without current settle the bias, a forced read gives the current's gain, and then every trial read follows a read that the bench forces to one or to zero with about 100 mV. A search in current first widens its steps until the decisions bracket the trip point, then halves the bracket until it is under 0.5 mV at sae (0.2 mV up to commit c6d1601). ``offset_mv`` is rbl_a - rbl_b at sae (sae at 0.2 V, as in the pair bench) where the decision after a one flips, taken from a straight-line fit of the search's trials against current at the bracket's middle. A negative offset reads one with rbl_a below rbl_b. With ``--at memory=1`` a second search follows a read forced to zero, and ``memory_mv`` is the first trip point less that one; CI leaves that search out, as no row reads it (it ran in CI up to commit c6d1601). ``cm_sae_v`` and ``drop_sae_v`` give the common mode at sae and its drop below vvdd. The first forced read's gain is guessed from the settle read's sense delay (1.5e5 V/A at 5.9 ns), and a forced read that reads the other value is repeated, up to three times, with the gain that it showed. A run fails when a read is still undecided at its end, a measure of a read finds nothing, a forced read still reads the other value after three repeats, a bracket inverts, or the search needs more than 12 trials a search or 56 reads.
 
 ngspice sets no breakpoint for a pulse source that ``alter`` moves in a stopped transient, and a voltage-source pwl keeps its old next breakpoint, so the first version took a whole StrongARM decision in one 0.55 ns step. The bench places its step corners with current-source pwl sources, which register their next corner at the first breakpoint after the alter. A single source with many corners loses the rest of them when one time point misses a corner (``doc/failures.rst``, Offset search without a trip point), so each corner has its own source (56 of them, carrying no current): up to 0.4 ns apart from the clock rise to 0.4 ns before sae, 0.1 ns apart across the sae edge and 0.4 ns apart to 3.6 ns after it. A first version that ended the trim current 0.5 ns before sae left the cells' own difference to act alone over the gap, and in tt sample 4 (-590 nA of trim) a sae 0.19 ns later than placed moved the differential by 3 mV, so the bits contradicted each other and the search ran out of trials.
 

@@ -42,4 +42,7 @@ rthermometer thermometer 0 1k tc1=1m
 .include $ROOT/benches/pair_steps.inc
 
 * gear with klu, because trapezoidal steps ring on the sense and word-line edges
-.option method=gear klu
+* noopiter goes straight to dynamic gmin stepping: direct Newton from the .ic state took about 100
+* iterations and failed in every operating point tried, and skipping it left the operating point equal
+* to the printed digits (pair and macro decks, tt seed 1) in about half the time
+.option method=gear klu noopiter

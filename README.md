@@ -52,7 +52,7 @@ The column-pair core is drawn (`layout/wavid_core.py`), and every bench that hol
 | logic_bench, logic_reset | 0 | 0 failures over 15 cases, 0 unknowns | logic and reset benches, outside CI | RTL and model | met |
 | logic_setup, logic_hold, logic_route | at least 0, at least 0, 0 | 32.22 ns at ss_100C_1v60, 0.18 ns at ff_n40C_1v95 (5 % derate), 0 violations | flow bench (stock OpenROAD flow, sky130hd), outside CI | routed netlist | met |
 
-The cell differential over the in-place offset at each point (RMS of rbl_a - rbl_b at sae over each die's 16 reads, mean over 32 draws, over the corner's in-place offset sigma, CI clone run) is 9.0 to 12.6 at tt, 10.3 to 14.6 at ss and 8.4 to 11.5 at ff. It falls under 10 at tt, 1.62 V, 85 C (9.0; 10.1 against the offset of a probit fit of the pair bench's own reads there, `benches/offset_fit.py`) and at ff, 1.62 V, 85 C (8.4; 9.2 by the fit), and is nowhere under 3. At the corners' own points the fit gives 7.47, 8.32 and 6.47 mV of sigma against the in-place 8.04, 8.06 and 7.48 mV. The in-place offset mean is 0.71, 0.36 and 0.80 mV, and memory_mv has an RMS of 0.158, 0.167 and 0.069 mV at tt, ss and ff (at most 0.59 mV on one draw), under a tenth of the offset sigma at every corner. Up to 17 of a point's 512 reads went against the sign of the bitline differential at sae, none by more than 14.0 mV, and the highest bitline level was 2.155 V, above the kit's 1.95 V model range. Read in reverse row order, the 32 tt draws gave one bit of 2,560 that differed from the forward order, at +12 mV on the bitlines (`doc/runs.rst`, Reverse-order read).
+The cell differential over the in-place offset at each point (RMS of rbl_a - rbl_b at sae over each die's 16 reads, mean over 32 draws, over the corner's in-place offset sigma, CI clone run) is 9.0 to 12.6 at tt, 10.3 to 14.6 at ss and 8.4 to 11.5 at ff. It falls under 10 at tt, 1.62 V, 85 C (9.0; 10.1 against the offset of a probit fit of the pair bench's own reads there, `benches/offset_fit.py`) and at ff, 1.62 V, 85 C (8.4; 9.2 by the fit), and is nowhere under 3. At the corners' own points the fit gives 7.47, 8.32 and 6.47 mV of sigma against the in-place 8.04, 8.06 and 7.48 mV. The in-place offset mean is 0.71, 0.36 and 0.80 mV, and memory_mv had an RMS of 0.158, 0.167 and 0.069 mV at tt, ss and ff (at most 0.59 mV on one draw) in the CI clone run of 7561922, under a tenth of the offset sigma at every corner; CI has since left out the search after a zero that gives it (`--at memory=1` runs it). Up to 17 of a point's 512 reads went against the sign of the bitline differential at sae, none by more than 14.0 mV, and the highest bitline level was 2.155 V, above the kit's 1.95 V model range. Read in reverse row order, the 32 tt draws gave one bit of 2,560 that differed from the forward order, at +12 mV on the bitlines (`doc/runs.rst`, Reverse-order read).
 
 The real-number model (`rtl/wavid_model.sv`) computes each pair's differential at sae as the difference of its two cells' read currents times the sense delay over the line capacitance, and decides it against the pair's in-place offset plus a seeded noise draw. The model bench takes its parameters at each corner from ngspice in the same run (128 read stacks, four extracted cores searched for their offsets in place, the settled sense delay and line capacitance, and a read-noise estimate from .noise of 0.9 to 2.3 mV), then runs 1,000 dies through the sequencer in Icarus. The agree bench reads one die on transistors and measures, in the same run but apart from the read, each cell's current with its bitline held, the line capacitance, the sense delay and the offset, and feeds them to the model with noise off. Both benches fail on an ngspice error, a failed measurement or an operating point that failed, and print op_fallbacks, the number of operating points that ngspice reached only by gmin or source stepping (`benches/spice_log.py`); a stepping that completes ends at the circuit's own gmin and sources, so such a point is the circuit's. Runs at tt with `signoff sim` outside CI printed 13 in each of two agree runs, 8 in each of two model runs and 2 in the model run without mismatch. `doc/datasheet.rst` gives the model's parameters, the noise estimate, the planted faults and the plots. The figures marked outside CI were made with `signoff sim` on the files of commit 19ffc45; the clean-clone CI run of that commit runs them all.
 
@@ -100,20 +100,27 @@ The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 w
 
 ## CPU time
 
-The CI run makes 309 runs for the locked and own rows: 96 pair, 96 offset, 8 read, 6 macro, 1 sleep, 99 stack and 3 sense_hold, and one rerun of sleep for the planted fault. A pair run simulates five passes of 16 reads of its die in one ngspice process. Measured in the CI clone run (commit 7561922, 8 cores, AMD EPYC, times from each run folder's files, with the machine loaded). The pair runs there simulated exactly what they had simulated in the clone run of 860a583 and printed the same figures, but took 231 s on average against 169 s, and the macro runs 45 to 53 against 40 to 48 minutes, so the machine ran about a third slower in this run; the cause is not shown. The offset bench rose from 82 to 135 CPU minutes with its step corners (`doc/failures.rst`, Offset search without a trip point). The whole run took 101.6 minutes, above the 80 aimed at, within CI's 120:
+The CI run makes 353 runs for the locked and own rows (96 pair, 96 offset, 32 agree, 9 model, 8 read, 6 macro, 99 stack, 3 sense_hold, 1 sleep, and the logic, reset and flow benches), and then the reruns of the planted faults. signoff runs eight at a time on an eight-core machine, so the wall time is about the CPU time over eight. In the clean-clone CI run of c6d1601 (8 cores, AMD EPYC, times from each run folder's files) the whole `bash .ci/run` took 138 min 29 s, over CI's 120 minutes; the clean-clone run of f446d8e, with the same benches, took 117 min 58 s, so the machine's speed varies by about a sixth between runs, for a reason not shown. Of the 138 minutes the rows took 129 and the fault reruns 9.4, of which the hd row's six model reruns on two cores took nearly all.
 
-| Bench | Runs | Time a run | CPU minutes |
+| Bench | Runs | Time a run (c6d1601) | CPU minutes |
 | --- | --- | --- | --- |
-| macro | 6 | 45.1 to 53.3 min | 289 |
-| pair | 96 | 231 s on average (five passes) | 370 |
-| offset | 96 | 84 s on average | 135 |
-| read | 8 | 29.3 s | 3.9 |
-| stack | 99 | 0.7 s | 1.2 |
-| sense_hold | 3 | 4.1 s | 0.2 |
-| sleep | 1 | 54 s | 0.9 |
-| whole `bash .ci/run` | | 101 min 37 s of wall time | |
+| pair | 96 | 271 s on average (five passes) | 433 |
+| macro | 6 | 54 to 62 min | 343 |
+| offset | 96 | 89 s on average, 23.6 reads | 143 |
+| agree | 32 | 141 s | 75 |
+| model | 9 | 99 s | 15 |
+| read | 8 | 31 s | 4.2 |
+| flow | 1 | 149 s | 2.5 |
+| stack, sleep, sense_hold, logic, reset | 105 | | 2.4 |
+| whole `bash .ci/run` | | 138 min 29 s of wall time | |
 
-Since that run the macro's windows cover 10.8 ns after the clock rise at tt and ff and 18 ns at ss instead of 18 and 28.8 ns (`doc/runs.rst`, Shorter step windows), which took about 10 % of its time points and no measurable time. A shorter pair window was tried and taken back, because it broke the pair bench's own latch check. The commit after it adds 32 agree runs (about 146 s each with two at once), 6 model runs of the hd row and 3 nominal ones of the response row (about 110 and 36 s), the logic, reset and flow benches (the flow about 3 minutes on 2 threads), and the reruns of the two new planted faults, the 6 hd runs among them.
+Most of a run is the evaluation of the kit's transistors: ngspice's own accounting (`rusage all`) gave three quarters of the analysis time to loading the devices and an eighth to factoring and solving, in one pair pass and in the first 1.5 us of the macro, and one iteration took about 3.3 ms for the pair fixture's 804 devices and 16.8 ms for the macro's 3,233. A pair pass takes about 15,000 iterations for its 17 reads (one a probe), of which the step windows cost about a quarter; a run without them read 10 of 16 bits differently from a 0.05 ns reference, and a run with steps of at most 0.45 ns everywhere took 4,985 time points against 3,689. The macro's 14.5 us, rerun by hand from the CI deck of c6d1601 (tt, seed 1), took 176,000 iterations (38,259 accepted time points and 9,296 rejected) and 2,952 s of analysis, and its measures 11 s. On the pair pass, itl4 of 6 or 20, rshunt of 1e12 and maxord 3 saved no iterations, abstol 1e-10 and vntol 1e-5 together saved 5 % (their effect on decisions was not checked, so they were not kept), and device bypass saved no time and moved the sense delays by up to 0.03 ns.
+
+Three changes since c6d1601 cut the CPU time; no clean-clone run of them has been timed here yet:
+
+- Every operating point goes straight to gmin stepping (`.option noopiter`), since direct Newton from the .ic state failed after about 100 iterations in every one tried; the operating points of the pair (tt seed 1) and of the macro (tt seed 1) were equal to the printed digits, and took 1.2 instead of 2.6 s and 4.1 instead of 6.5 s. A pair run has ten of them and an agree run thirteen. Pair runs at ss and ff (samples 1 and 2, `signoff sim`) read every bit as in the CI run of c6d1601, with differentials at sae within 0.43 mV and sense delays within 0.024 ns, and the model bench at tt (samples 1 and 2) printed the same hd_mean.
+- The offset bench halves its bracket to 0.5 mV instead of 0.2 mV and leaves out the search after a forced zero (`memory_mv`), which no row reads (`--at memory=1` runs it). Seven draws (tt samples 1, 2 and 4, ss and ff samples 1 and 2, `signoff sim signoff/wavid.toml offset`) took 12 to 16 reads against 18 to 26 in the CI run of c6d1601, and their offsets moved by at most 0.20 mV.
+- The planted fault that leaves out rbl_b's lift capacitor is caught by LVS in `signoff/core.toml` instead of by the hd row, whose six model reruns ran on two cores, three faults sharing eight.
 
 ## Files
 
