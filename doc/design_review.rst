@@ -268,4 +268,4 @@ Unless a row names another run, the numbers below come from the clean-clone CI r
      - 120/0.18, because a minimum-length header leaks about 44 nA/um at ff, 85 C.
    * - CPU per run on an idle core
      - pair 25 s, macro 25 min
-     - Missed. In the clean-clone CI run of c6d1601, with eight runs on the machine, a pair run (five passes) took 271 s on average and a macro run 54 to 62 minutes, and the whole CI run 138.5 minutes, over CI's 120; the run of f446d8e, with the same benches, took 118 minutes. Three quarters of the analysis time goes to loading the devices (``README.md``, CPU time).
+     - Missed. In the clean-clone CI run of c6d1601, with eight runs on the machine, a pair run (five passes) took 271 s on average and a macro run 54 to 62 minutes, and the whole CI run 138.5 minutes, over CI's 120; the run of f446d8e, with the same benches, took 118 minutes, and that of 4329842, which cuts what bears on no row, 107.4 minutes. Three quarters of the analysis time goes to loading the devices (``README.md``, CPU time).

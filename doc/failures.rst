@@ -169,4 +169,4 @@ CI over its 120 minutes
 
 The CI run of c6d1601 did not finish within CI's 7,200 s, and its clean-clone run here took 138 min 29 s, where that of f446d8e, with the same benches, had taken 117 min 58 s. The run folders show the cause: the rows' runs took 1,017 CPU minutes on eight cores (pair 433, macro 343, offset 143, agree 75), and the hd row's six model reruns for the planted fault ran on the two cores that signoff gives each of three faults, 9.4 minutes after the rows. The time goes to loading the kit's transistors, about 3.3 ms an iteration for the pair fixture and 16.8 ms for the macro (``README.md``, CPU time). What made the second run a sixth slower is not shown.
 
-The fix cuts what does not bear on a row: operating points skip the direct Newton attempt that always failed, the offset bench stops at a 0.5 mV bracket and leaves out the search after a zero, and the lift-capacitor fault is caught by LVS of the drawn core. The rows' own reads and steps are unchanged.
+The fix cuts what does not bear on a row: operating points skip the direct Newton attempt that always failed, the offset bench stops at a 0.5 mV bracket and leaves out the search after a zero, and the lift-capacitor fault is caught by LVS of the drawn core. The rows' own reads and steps are unchanged. The clean-clone run of 4329842 passed both configurations in 107 min 26 s. Its macro runs, which the cuts barely touch, took 14 % less time than in the run of c6d1601, so a run on the machine as slow as that one would come close to the 120 minutes again.

@@ -102,21 +102,22 @@ The tools are ngspice 45 with its d_cosim code model, Icarus Verilog, Python 3 w
 
 The CI run makes 353 runs for the locked and own rows (96 pair, 96 offset, 32 agree, 9 model, 8 read, 6 macro, 99 stack, 3 sense_hold, 1 sleep, and the logic, reset and flow benches), and then the reruns of the planted faults. signoff runs eight at a time on an eight-core machine, so the wall time is about the CPU time over eight. In the clean-clone CI run of c6d1601 (8 cores, AMD EPYC, times from each run folder's files) the whole `bash .ci/run` took 138 min 29 s, over CI's 120 minutes; the clean-clone run of f446d8e, with the same benches, took 117 min 58 s, so the machine's speed varies by about a sixth between runs, for a reason not shown. Of the 138 minutes the rows took 129 and the fault reruns 9.4, of which the hd row's six model reruns on two cores took nearly all.
 
-| Bench | Runs | Time a run (c6d1601) | CPU minutes |
-| --- | --- | --- | --- |
-| pair | 96 | 271 s on average (five passes) | 433 |
-| macro | 6 | 54 to 62 min | 343 |
-| offset | 96 | 89 s on average, 23.6 reads | 143 |
-| agree | 32 | 141 s | 75 |
-| model | 9 | 99 s | 15 |
-| read | 8 | 31 s | 4.2 |
-| flow | 1 | 149 s | 2.5 |
-| stack, sleep, sense_hold, logic, reset | 105 | | 2.4 |
-| whole `bash .ci/run` | | 138 min 29 s of wall time | |
+| Bench | Runs | Time a run, c6d1601 | CPU minutes, c6d1601 | Time a run, 4329842 | CPU minutes, 4329842 |
+| --- | --- | --- | --- | --- | --- |
+| pair | 96 | 271 s (five passes) | 433 | 236 s | 378 |
+| macro | 6 | 54 to 62 min | 343 | 45 to 55 min | 294 |
+| offset | 96 | 89 s, 23.6 reads | 143 | 55 s, 15.5 reads | 88 |
+| agree | 32 | 141 s | 75 | 114 s | 61 |
+| model | 9 | 99 s | 15 | 78 s | 12 |
+| read | 8 | 31 s | 4.2 | 26 s | 3.4 |
+| flow | 1 | 149 s | 2.5 | 124 s | 2.1 |
+| stack, sleep, sense_hold, logic, reset | 105 | | 2.4 | | 2.3 |
+| fault reruns | | 9.4 min of wall time | | 50 s of wall time | |
+| whole `bash .ci/run` | | 138 min 29 s of wall time | | 107 min 26 s of wall time | |
 
 Most of a run is the evaluation of the kit's transistors: ngspice's own accounting (`rusage all`) gave three quarters of the analysis time to loading the devices and an eighth to factoring and solving, in one pair pass and in the first 1.5 us of the macro, and one iteration took about 3.3 ms for the pair fixture's 804 devices and 16.8 ms for the macro's 3,233. A pair pass takes about 15,000 iterations for its 17 reads (one a probe), of which the step windows cost about a quarter; a run without them read 10 of 16 bits differently from a 0.05 ns reference, and a run with steps of at most 0.45 ns everywhere took 4,985 time points against 3,689. The macro's 14.5 us, rerun by hand from the CI deck of c6d1601 (tt, seed 1), took 176,000 iterations (38,259 accepted time points and 9,296 rejected) and 2,952 s of analysis, and its measures 11 s. On the pair pass, itl4 of 6 or 20, rshunt of 1e12 and maxord 3 saved no iterations, abstol 1e-10 and vntol 1e-5 together saved 5 % (their effect on decisions was not checked, so they were not kept), and device bypass saved no time and moved the sense delays by up to 0.03 ns.
 
-Three changes since c6d1601 cut the CPU time; no clean-clone run of them has been timed here yet:
+Three changes in 4329842 cut the CPU time. Its clean-clone run here (times as above) passed both configurations in 107 min 26 s, with the macro runs about a seventh faster than in the run of c6d1601 on the same keys, so part of the gain is the machine's:
 
 - Every operating point goes straight to gmin stepping (`.option noopiter`), since direct Newton from the .ic state failed after about 100 iterations in every one tried; the operating points of the pair (tt seed 1) and of the macro (tt seed 1) were equal to the printed digits, and took 1.2 instead of 2.6 s and 4.1 instead of 6.5 s. A pair run has ten of them and an agree run thirteen. Pair runs at ss and ff (samples 1 and 2, `signoff sim`) read every bit as in the CI run of c6d1601, with differentials at sae within 0.43 mV and sense delays within 0.024 ns, and the model bench at tt (samples 1 and 2) printed the same hd_mean.
 - The offset bench halves its bracket to 0.5 mV instead of 0.2 mV and leaves out the search after a forced zero (`memory_mv`), which no row reads (`--at memory=1` runs it). Seven draws (tt samples 1, 2 and 4, ss and ff samples 1 and 2, `signoff sim signoff/wavid.toml offset`) took 12 to 16 reads against 18 to 26 in the CI run of c6d1601, and their offsets moved by at most 0.20 mV.
