@@ -90,9 +90,8 @@ rfine_fall fine_fall 0 1meg
 
 * gear with klu, because trapezoidal steps ring on the sense and word-line edges. reltol stays at
 * its default: at 3e-3 with 2 ns steps the solver once moved every cell latch to its other state
-* noopiter goes straight to dynamic gmin stepping: direct Newton from the .ic state took about 100
-* iterations and failed in every operating point tried, and skipping it left the operating point equal
-* to the printed digits (pair and macro decks, tt seed 1) in about half the time
+* noopiter as in benches/pair_fixture.inc: the operating point of tt seed 1 was equal to the printed
+* digits, in 4.1 s instead of 6.5 s
 .option method=gear klu noopiter
 .csparam fine_window={(fine_last + 1) * 4 * fine_spacing}
 

@@ -73,6 +73,6 @@ xn q d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 
 * gear with klu, because trapezoidal steps ring on the sense and word-line edges
 * noopiter goes straight to dynamic gmin stepping: direct Newton from the .ic state took about 100
-* iterations and failed in every operating point tried, and skipping it left the operating point equal
-* to the printed digits (pair and macro decks, tt seed 1) in about half the time
+* iterations and failed in every operating point tried; skipping it left the operating point of tt seed 1
+* equal to the printed digits, in 1.2 s instead of 2.6 s
 .option method=gear klu noopiter

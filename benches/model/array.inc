@@ -42,7 +42,5 @@ rthermometer thermometer 0 1k tc1=1m
 .include $ROOT/benches/pair_steps.inc
 
 * gear with klu, because trapezoidal steps ring on the sense and word-line edges
-* noopiter goes straight to dynamic gmin stepping: direct Newton from the .ic state took about 100
-* iterations and failed in every operating point tried, and skipping it left the operating point equal
-* to the printed digits (pair and macro decks, tt seed 1) in about half the time
+* noopiter as in benches/pair_fixture.inc; tt samples 1 and 2 printed the same hd_mean with it
 .option method=gear klu noopiter
